@@ -1,0 +1,38 @@
+# ============================================================================
+# Makefile  Pudrin set-up, main job and tests
+# ============================================================================
+VENV   := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: venv run test pytest signoff pending clean
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# element at typical: grid, trim, 32 states and their Touchstone files
+run: venv
+	$(PYTHON) -m pudrin.element --local build/run/tt --corner tt
+
+# unit tests, the whole sign-off, then the open items
+test: venv
+	$(MAKE) --no-print-directory pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/pudrin.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

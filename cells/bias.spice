@@ -1,0 +1,62 @@
+* ============================================================================
+* bias.spice  Constant-gm and flat-current bias for the driver
+* ============================================================================
+
+* Output i1 follows the beta-multiplier core, so stage 1 keeps a constant gm.
+* Output i2 copies the loop current (VBE + I_core * Rre) / Rrc. Its VBE term
+* cancels the PTAT slope of the core, which holds stage 2 at 4 to 5 mA.
+* Fingers are kept to 5 um or less, because wider single fingers of the lv
+* models return wrong drain currents.
+
+.subckt bias en i1 i2 vdd vss
+
+* enable inverter
+xmpi   enb  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum logic
+xmni   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum logic
+
+* beta-multiplier core
+xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 21 uA branch, L 1 um for mirror accuracy
+xmp2   pg   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ matches xmp1
+xmn1   n1   n1   vss  vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u             $ wide for near weak inversion, current close to PTAT
+xmn2   pg   n1   s2   vss  sg13_lv_nmos w=80u l=0.5u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u          $ K = 4
+xrs    s2   vss  vss  rppd w=1u l=11u                                                                     $ 2.9 kohm sets 21 uA at tt
+
+* start-up
+xmps   st   enb  vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ long pull-up, under 1 uA
+xmns   st   n1   vss  vss  sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u              $ quarter copy of xmn1 overrides the pull-up once started
+xmnsd  st   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ holds the kick off while disabled
+xmst   pg   st   vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ kick into the mirror gate
+
+* vbe over r loop
+xmpy   y    pg   vdd  vdd  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ 5 uA PTAT pull-up
+xqb    y    x    eb   vss  npn13G2 Nx=1                                                                   $ smallest device
+xre    eb   vss  vss  rppd w=0.5u l=8u                                                                    $ 4.2 kohm lowers the loop gain and adds the PTAT share
+xrc    x    vss  vss  rppd w=0.5u l=66u                                                                   $ 34 kohm gives 22 uA
+xmnc   pc   y    sn   vss  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ long for low gm
+xrn    sn   se   vss  rppd w=0.5u l=20u                                                                   $ 10 kohm degeneration
+xmnce  se   en   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ opens the loop while disabled
+xmpc0  pc   pc   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 22 uA loop branch
+xmpc1  x    pc   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ feeds xrc
+xcy    y    vss  cap_cmim w=12u l=12u                                                                     $ 216 fF dominant pole
+
+* vbe over r copy
+xmpc2  no   pc   vdd  vdd  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ half copy, keeps the output gate off the loop
+xmno1  no   no   vss  vss  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ 11 uA
+xmno2  po   no   vss  vss  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ matches xmno1
+xmpo   po   po   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ short for a light output gate
+
+* outputs
+xmpo1  i1   pg   vdd  vdd  sg13_lv_pmos w=100u l=1u ng=20 as=18.7p ad=17p ps=117.5u pd=106.8u             $ 12.5 x core for 0.25 mA into Qr1
+xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=106u l=0.5u ng=22 as=19.66p ad=18.02p ps=123.8u pd=113.5u       $ 53 x copy for 0.56 mA into Qr2
+
+* power-down
+xmpdg  pg   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum switch
+xmpdc  pc   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum switch
+xmpdo  po   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum switch
+xmndn  n1   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum switch
+xmndo  no   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum switch
+xmpdy  y    en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ presets y high for a fast wake-up
+xmcl1  i1   enb  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ clamps Qr1 against mirror leakage
+xmcl2  i2   enb  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ clamps Qr2 against mirror leakage
+
+.ends bias

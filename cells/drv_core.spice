@@ -1,0 +1,20 @@
+* ============================================================================
+* drv_core.spice  Driver transistors and their reference diodes
+* ============================================================================
+
+* The 1:8 ratios are set by Nx on single devices rather than by eight unit
+* instances. One kit cell holds all emitters in one collector, so the mirror
+* needs no wiring between unit devices and each collector carries the
+* capacitance of one cell. The saturation current scales exactly with Nx.
+
+.subckt drv_core b1 c1 b2 c2 r1 r2 vss
+
+* stage 1
+xq1    c1   b1   vss  vss  npn13G2 Nx=8      $ 2 mA at 0.25 mA per emitter
+xqr1   r1   r1   vss  vss  npn13G2 Nx=1      $ 1/8 of Q1, 0.25 mA reference
+
+* stage 2
+xq2    c2   b2   vss  vss  npn13G2 Nx=8      $ 4.5 mA, class AB headroom under drive
+xqr2   r2   r2   vss  vss  npn13G2 Nx=1      $ 1/8 of Q2, 0.56 mA reference
+
+.ends drv_core

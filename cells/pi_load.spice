@@ -1,0 +1,9 @@
+* ============================================================================
+* pi_load.spice  Pi reflective load with its series inductor
+* ============================================================================
+.subckt pi_load p t1 t2 vmid vss
+xcore p l t1 t2 vmid vss pi_core
+
+* L1, 260 pH with Q 15: w^2 L1 C2,max is 2.3, so the series resonance lies inside the C2 range
+xl1 l p ind_q15 l=260p
+.ends pi_load

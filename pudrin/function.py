@@ -1,0 +1,166 @@
+# ============================================================================
+# function.py  Whole element with its logic: scan, wake-up, stepped states
+# ============================================================================
+import subprocess
+import sys
+
+import numpy as np
+
+from . import element, measure, scan
+from .ngspice import ROOT, Session, SimulationError, complex_columns, read_rows
+
+FREQ = element.FREQ
+STATES = [0, 4, 8, 12, 16, 20, 24, 28]
+DWELL = 200e-9
+ENABLE_AFTER = 100e-9
+WINDOW = 0.3e-9
+READ = 0.15e-9
+# gear damps a 28 GHz tone unless it takes about 80 points a period; trapezoidal
+# integration holds the amplitude within 0.05 dB at about 55
+METHOD = "trap"
+RAMP = 50e-12
+TONE_DBM = -25.0
+WAKE_WINDOWS = np.array([20, 40, 70, 110, 160, 220, 320, 490]) * 1e-9
+TOL_DB = 1.0
+TOL_DEG = 3.0
+EDGE = 100e-12
+BITS = element.BITS
+
+
+def plan(entries):
+    """Scan stimulus and the times of enable and of every tone window.
+
+    The table is loaded and the state is changed twice while the element is disabled; the element
+    is then enabled at the first state and stepped through the others.
+    """
+    first, others = STATES[0], STATES[1:]
+    updates = [others[0], first, first, first] + others
+    waves, events = scan.stimulus(entries, 0, updates, dwell=DWELL)
+    enable = events["update1"] + ENABLE_AFTER
+    wake = enable + WAKE_WINDOWS
+    if wake[-1] + WINDOW > events["update4"]:
+        raise SimulationError("the wake-up windows run past the next state")
+    steps = [events[f"update{4 + k}"] + DWELL - WINDOW - 10e-9 for k in range(len(others))]
+    return waves, events, enable, wake, np.array(steps)
+
+
+def gate_pwl(starts):
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.12g} 0", f"{start + RAMP:.12g} 1", f"{start + WINDOW - RAMP:.12g} 1",
+                   f"{start + WINDOW:.12g} 0"]
+    return " ".join(points)
+
+
+def clock_source(vdd):
+    """100 MHz clock as a sine through the clock driver's 100 ohm: real edges and no breakpoints."""
+    return f"vclk clk_src 0 sin({vdd / 2} {vdd / 2} {1 / scan.PERIOD:.6g} {scan.PERIOD / 4:.6g} 0 -90)"
+
+
+def logic_lines(vvp, vdd):
+    inputs = ["clk", "rst_n", "scan_en", "scan_in", "load", "update"] + [f"phase{bit}" for bit in range(4, -1, -1)]
+    codes = [f"c{dac}_{bit}" for dac in (1, 2) for bit in range(BITS - 1, -1, -1)]
+    outputs = ["scan_out"] + codes
+    lines = [f"r{name} {name}_src {name} 100" for name in inputs]
+    lines += [f"a_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] in_bridge",
+              f".model in_bridge adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p",
+              f"a_ctrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] ctrl",
+              f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+              # scan_out stays digital: nothing analog reads it here, and its edges would only cost time steps
+              f"a_out [{' '.join('d_' + name for name in codes)}] [{' '.join(name + '_drv' for name in codes)}] out_bridge",
+              f".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p"]
+    # code bits drive the DACs through 200 ohm, as the logic's output drivers would
+    lines += [f"rd{dac}_{bit} c{dac}_{bit}_drv d{dac}_{bit} 200" for dac in (1, 2) for bit in range(BITS)]
+    return lines
+
+
+def build_logic(session):
+    vvp = session.path("pudrin_ctrl.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/pudrin_ctrl.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:300]}")
+    return vvp.name
+
+
+def transient(session, entries):
+    waves, events, enable, wake, steps = plan(entries)
+    vdd = session.vdd
+    starts = np.concatenate([wake, steps])
+    stop = events["stop"]
+    sources = [line for line in scan.spice_sources(waves).splitlines() if not line.startswith("vclk ")]
+    body = "\n".join(
+        sources + [clock_source(vdd)] + logic_lines(build_logic(session), vdd) + [
+            "vdd vdd 0 {vdd}",
+            f"ven en_drv 0 pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {vdd})", "ren en_drv en 200",
+            f"vgate gate 0 pwl({gate_pwl(starts)})",
+            f"bsrc src 0 v = v(gate) * {measure_amplitude():.6g} * sin(2 * 3.141592653589793 * {FREQ} * time)",
+            "rsrc src rfin 50", "rterm rfout 0 50",
+            element.top_instance(),
+            ".save v(src) v(rfout) v(scan_out) v(xdut.t1) v(xdut.t2)",
+            f".options method={METHOD}",
+            f".tran {1 / FREQ / 20:.4g} {stop:.6g} 0 5n",
+            ".control", "run", "set wr_singlescale", "wrdata function.txt v(src) v(rfout)", ".endc"])
+    text = session.run("function", body)
+    if "d_cosim" in text.lower() and "error" in text.lower():
+        raise SimulationError("d_cosim reported an error")
+    rows = read_rows(session.path("function.txt"), 3)
+    return rows, enable, wake, steps
+
+
+def measure_amplitude():
+    return 2 * np.sqrt(2 * 50 * 10 ** (TONE_DBM / 10) / 1e3)
+
+
+def window_s21(rows, start):
+    """Transmission over the read window at the end of a tone window, from the source and output phasors."""
+    time = rows[:, 0]
+    read = (start + WINDOW - READ - RAMP, start + WINDOW - RAMP)
+    source = measure.tone_phasor(time, rows[:, 1], FREQ, *read)
+    out = measure.tone_phasor(time, rows[:, 2], FREQ, *read)
+    return 2 * out / source
+
+
+def small_signal(session, pairs):
+    _, s21 = element.element_s(session, pairs)
+    return s21
+
+
+def compare(tran, small):
+    error_db = measure.db20(tran) - measure.db20(small)
+    error_deg = measure.wrap_deg(np.degrees(np.angle(tran / small)))
+    ok = (np.abs(error_db) <= TOL_DB) & (np.abs(error_deg) <= TOL_DEG)
+    return ok, error_db, error_deg
+
+
+def run(session, report=print):
+    table = element.nominal_pairs()
+    entries = [(state, *table[state]) for state in STATES]
+    pairs = [table[state] for state in STATES]
+    rows, enable, wake, steps = transient(session, entries)
+
+    wake_s21 = np.array([window_s21(rows, start) for start in wake])
+    stepped = np.concatenate([[wake_s21[-1]], [window_s21(rows, start) for start in steps]])
+    small = small_signal(session, pairs)
+    ok, error_db, error_deg = compare(stepped, small)
+    wakeup = measure.settle_time(wake - enable, wake_s21, wake_s21[-1], TOL_DB, TOL_DEG)
+
+    for state, pair, good, delta_db, delta_deg, value in zip(STATES, pairs, ok, error_db, error_deg, stepped):
+        report(f"state {state:2d} codes {pair[0]:3d} {pair[1]:3d}: |S21| {measure.db20(value):6.2f} dB, "
+               f"against small-signal {delta_db:+.2f} dB {delta_deg:+.2f} deg {'ok' if good else 'MISSED'}")
+    report(f"states_ok = {int(ok.sum())}")
+    report(f"wakeup_ns = {wakeup * 1e9:.6g}")
+    return int(ok.sum()), wakeup
+
+
+def main():
+    try:
+        run(Session.from_signoff())
+    except (SimulationError, measure.MeasureError) as failure:
+        print(f"function failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

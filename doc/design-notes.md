@@ -1,0 +1,81 @@
+# Pudrin design notes
+
+Each entry is a design failure met while building the element: what failed, its cause, and
+its fix. Figures come from schematic simulations at the corner named.
+
+## 1 Reflective load
+
+**Load sized for the best single phase gave no common gain.** The first sizing search kept the
+highest |Gamma_T| that still covered every phase, and chose L1 420 pH with C1 107 to 393 fF
+and C2 50 to 186 fF. On that load no band of 1 dB of |Gamma_T| covers 360 degrees, so the
+trim could not put 32 states on one gain. Cause: the region that the code plane maps to is a
+crescent, and its large-|Gamma_T| part leaves out the phases near an open. Fix: the search
+now scores each candidate by the floor at which the trim's own pick finds all 32 states, and
+the load became C1 160 fingers, C2 70 fingers and L1 260 pH (w^2 L1 C2,max 2.3).
+
+**C(V) too steep for a full-rail DAC.** The inversion-mode varactor changes its capacitance
+only for tap voltages from 0 to about 0.3 V at tt (0.15 to 0.5 V at fast_hot), so a DAC over
+0 to vdd put the whole swing into about 20 codes and left phase steps of 9 to 16 degrees near
+the L1-C2 resonance. Fix: the DAC output spans 0 to 0.46 vdd.
+
+**Low varactor Q in the kit's RF mode.** With rfmode=1 the kit adds gate and bulk resistance
+per device and the varactor Q falls to 2 to 5, because the inversion channel at 0.15 V of
+overdrive is about 14 kohm per square. The quasi-static default, which extraction also
+gives, shows Q 32 to 48. The cells use the default. This stays an open risk for the
+extracted core.
+
+**Shunt Q at the C2 node is about 27, not above 100.** The 2 kohm bias resistor at q loads
+the C2 branch at C2,min. A larger resistor raises the settling time of q, whose charge path
+runs through Cs. Left at 2 kohm in this cut.
+
+**Control loops piled up plots.** A 64 x 64 grid of the load in one ngspice process took
+700 s because every analysis kept its plot. Fix: `destroy all` after each point, and one copy
+of the load for each C2 code so that one AC run gives a whole row.
+
+## 2 Driver and bias
+
+**Wide single MOS fingers give wrong currents.** A pMOS of w=100u in one finger carried
+9.8 uA instead of about 250 uA. Fix: fingers of 5 um or less, junction areas per finger.
+
+**The VBE/R loop of the stage-2 current oscillated.** Three slow nodes of similar speed, one
+of them the gate of the output device. Fix: the output copy is taken off the loop, emitter
+and source resistors cut the loop gain, and a 216 fF cap sets the dominant pole.
+
+**The VBE/R loop woke in 125 to 200 ns.** One node charged from 3 uA into 0.34 pF and
+collapsed after an overshoot. Fix: that node is held at vdd while disabled, with a lower loop
+gain and a smaller cap. It now wakes in 35 to 45 ns.
+
+**A plain PTAT share made Ic2 swing from 3.8 to 5.6 mA.** The core current varies from 0.64
+to 1.44 times its typical value over the corners. Fix: i2 comes from the loop alone, with the
+PTAT share entering through its emitter resistor.
+
+**A match tuned at tt alone was unstable at fast_hot** (mu of -1.01 at 20 GHz). Fix: a 60 ohm
+series base resistor at Q1, and the match retuned with mu checked at both corners.
+
+**mu stayed at 1.000001 at low frequency.** Both ports are blocked by capacitors and nearly
+lossless there. Fix: a 1.6 kohm shunt at the output (0.1 dB at 28 GHz).
+
+**Peak Vce reached 2.07 V at fast_hot with a 110 ohm load line.** The low-impedance base feed
+lets Ic2 rise to 10 mA under drive, so the swing is limited by saturation. Fix: a load line
+of about 45 ohm.
+
+**Base feeds were over 300 ohm.** An rppd of w=1u, l=1u is 327 ohm, and the series base
+resistor adds to it. Fix: shorter feeds, 274 and 280 ohm to the bases at wcs.
+
+## 3 DAC, vmid and logic
+
+**Binary tree dead near mid-rail.** With a string from 0 to vdd, a wake-up to code 64 took
+271 ns at tt and never settled at slow_cold. Cause: at 1.14 V and -40 C, with body effect,
+both the nMOS and the pMOS of a transmission gate sit at threshold near 0.57 V, and the tree
+puts seven in series. Fix: the narrower span keeps every tap near vss, where nMOS switches
+have their full gate drive.
+
+**adc_bridge double clocking.** With in_low below in_high the bridge passes through an
+unknown state, so a 0 to 1 edge clocked the logic twice. Fix: both thresholds at vdd/2.
+
+**String current 14 % low.** rppd contact resistance is 70/w ohm per resistor, both ends
+together. Fix: segments of w=4u, l=0.5u.
+
+**Slow operating points.** An operating point of the element with both DACs takes 3 to 12 s
+with gmin or source stepping, so 128 of them took over 20 minutes. Fix: the benches read the
+tap voltages from one transient and run operating points only where an AC analysis needs one.
