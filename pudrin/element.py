@@ -17,6 +17,8 @@ BITS = 7
 NOMINAL = ROOT / "pudrin" / "nominal_table.csv"
 # pairs beyond the 32 picks that the composition is checked on, spread over the plane
 EXTRA_PAIRS = [(0, 0), (127, 127), (0, 127), (127, 0), (32, 96), (96, 32), (64, 64), (20, 50)]
+# a 1.5 dB window keeps the spread within 0.75 dB and leaves the phase enough pairs at slow_cold
+PICK_WINDOW_DB = 1.5
 COMPOSE_DB = 0.1
 COMPOSE_DEG = 0.5
 
@@ -238,7 +240,7 @@ def run(session, report=print):
     np.save(session.path("load_grid.npy"), load)
     np.save(session.path("fourport.npy"), network)
     composed = trim.terminate_pair(network, load)[1]
-    codes, floor = trim.pick_pairs(composed)
+    codes, floor = trim.pick_pairs(composed, window_db=PICK_WINDOW_DB)
 
     chosen = [tuple(map(int, pair)) for pair in codes]
     nominal = nominal_pairs()

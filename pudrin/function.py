@@ -1,40 +1,44 @@
 # ============================================================================
 # function.py  Whole element with its logic: scan, wake-up, stepped states
 # ============================================================================
+import re
 import subprocess
 import sys
 
 import numpy as np
 
 from . import element, measure, scan
-from .ngspice import ROOT, Session, SimulationError, complex_columns, read_rows
+from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
+# two runs at once, each loading, waking and stepping through half of the states
+HALVES = [STATES[:4], STATES[4:]]
 DWELL = 200e-9
 ENABLE_AFTER = 100e-9
-WINDOW = 0.3e-9
-READ = 0.15e-9
+# the loads ring down with a time constant near 0.1 ns, so a window settles for 0.4 ns before the read
+WINDOW = 0.7e-9
+READ = 0.25e-9
 # gear damps a 28 GHz tone unless it takes about 80 points a period; trapezoidal
 # integration holds the amplitude within 0.05 dB at about 55
 METHOD = "trap"
 RAMP = 50e-12
 TONE_DBM = -25.0
-WAKE_WINDOWS = np.array([20, 40, 70, 110, 160, 220, 320, 490]) * 1e-9
+WAKE_WINDOWS = np.array([30, 50, 80, 200, 490]) * 1e-9
 TOL_DB = 1.0
 TOL_DEG = 3.0
 EDGE = 100e-12
 BITS = element.BITS
 
 
-def plan(entries):
+def plan(entries, states):
     """Scan stimulus and the times of enable and of every tone window.
 
-    The table is loaded and the state is changed twice while the element is disabled; the element
-    is then enabled at the first state and stepped through the others.
+    The entries are loaded and the state is changed twice while the element is disabled; the
+    element is then enabled at the first state and stepped through the others.
     """
-    first, others = STATES[0], STATES[1:]
-    updates = [others[0], first, first, first] + others
+    first, others = states[0], states[1:]
+    updates = [others[0], first, first, first] + list(others)
     waves, events = scan.stimulus(entries, 0, updates, dwell=DWELL)
     enable = events["update1"] + ENABLE_AFTER
     wake = enable + WAKE_WINDOWS
@@ -83,29 +87,39 @@ def build_logic(session):
     return vvp.name
 
 
-def transient(session, entries):
-    waves, events, enable, wake, steps = plan(entries)
+def transient_deck(session, entries, states, name, vvp):
+    waves, events, enable, wake, steps = plan(entries, states)
     vdd = session.vdd
     starts = np.concatenate([wake, steps])
-    stop = events["stop"]
     sources = [line for line in scan.spice_sources(waves).splitlines() if not line.startswith("vclk ")]
     body = "\n".join(
-        sources + [clock_source(vdd)] + logic_lines(build_logic(session), vdd) + [
+        sources + [clock_source(vdd)] + logic_lines(vvp, vdd) + [
             "vdd vdd 0 {vdd}",
-            f"ven en_drv 0 pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {vdd})", "ren en_drv en 200",
+            f"ven en_drv 0 pwl(0 0 {enable:.12g} 0 {enable + EDGE:.12g} {vdd})", "ren en_drv en 200",
             f"vgate gate 0 pwl({gate_pwl(starts)})",
             f"bsrc src 0 v = v(gate) * {measure_amplitude():.6g} * sin(2 * 3.141592653589793 * {FREQ} * time)",
             "rsrc src rfin 50", "rterm rfout 0 50",
             element.top_instance(),
-            ".save v(src) v(rfout) v(scan_out) v(xdut.t1) v(xdut.t2)",
+            ".save v(src) v(rfout)",
             f".options method={METHOD}",
-            f".tran {1 / FREQ / 20:.4g} {stop:.6g} 0 5n",
-            ".control", "run", "set wr_singlescale", "wrdata function.txt v(src) v(rfout)", ".endc"])
-    text = session.run("function", body)
-    if "d_cosim" in text.lower() and "error" in text.lower():
-        raise SimulationError("d_cosim reported an error")
-    rows = read_rows(session.path("function.txt"), 3)
-    return rows, enable, wake, steps
+            f".tran {1 / FREQ / 20:.4g} {events['stop']:.12g} 0 5n",
+            ".control", "run", "set wr_singlescale", f"wrdata {name}.txt v(src) v(rfout)", ".endc"])
+    return body, (enable, wake, steps)
+
+
+def transients(session, table):
+    """Both halves of the stepped states, as two runs at once: each loads its own entries."""
+    decks, timing = [], []
+    vvp = build_logic(session)
+    for half, states in enumerate(HALVES):
+        entries = [(state, *table[state]) for state in states]
+        body, times = transient_deck(session, entries, states, f"function{half}", vvp)
+        decks.append((f"function{half}", body, PARENTS))
+        timing.append(times)
+    for text in session.run_together(decks):
+        if re.search(r"(?im)^.*d_cosim.*error", text):
+            raise SimulationError("d_cosim reported an error")
+    return [(read_rows(session.path(f"function{half}.txt"), 3), *timing[half]) for half in range(len(HALVES))]
 
 
 def measure_amplitude():
@@ -135,22 +149,25 @@ def compare(tran, small):
 
 def run(session, report=print):
     table = element.nominal_pairs()
-    entries = [(state, *table[state]) for state in STATES]
-    pairs = [table[state] for state in STATES]
-    rows, enable, wake, steps = transient(session, entries)
+    halves = transients(session, table)
+    small = small_signal(session, [table[state] for state in STATES])
 
-    wake_s21 = np.array([window_s21(rows, start) for start in wake])
-    stepped = np.concatenate([[wake_s21[-1]], [window_s21(rows, start) for start in steps]])
-    small = small_signal(session, pairs)
-    ok, error_db, error_deg = compare(stepped, small)
-    wakeup = measure.settle_time(wake - enable, wake_s21, wake_s21[-1], TOL_DB, TOL_DEG)
+    stepped, wakeups = [], []
+    for rows, enable, wake, steps in halves:
+        wake_s21 = np.array([window_s21(rows, start) for start in wake])
+        stepped += [wake_s21[-1]] + [window_s21(rows, start) for start in steps]
+        wakeups.append(measure.settle_time(wake - enable, wake_s21, wake_s21[-1], TOL_DB, TOL_DEG))
+    ok, error_db, error_deg = compare(np.array(stepped), small)
 
-    for state, pair, good, delta_db, delta_deg, value in zip(STATES, pairs, ok, error_db, error_deg, stepped):
+    for state, good, delta_db, delta_deg, value in zip(STATES, ok, error_db, error_deg, stepped):
+        pair = table[state]
         report(f"state {state:2d} codes {pair[0]:3d} {pair[1]:3d}: |S21| {measure.db20(value):6.2f} dB, "
                f"against small-signal {delta_db:+.2f} dB {delta_deg:+.2f} deg {'ok' if good else 'MISSED'}")
+    for half, wakeup in enumerate(wakeups):
+        report(f"wake-up to state {HALVES[half][0]}: {wakeup * 1e9:.0f} ns")
     report(f"states_ok = {int(ok.sum())}")
-    report(f"wakeup_ns = {wakeup * 1e9:.6g}")
-    return int(ok.sum()), wakeup
+    report(f"wakeup_ns = {max(wakeups) * 1e9:.6g}")
+    return int(ok.sum()), max(wakeups)
 
 
 def main():

@@ -12,11 +12,13 @@ FREQ = 28e9
 STATES = [(0, 0), (127, 127), (32, 96), (96, 32)]
 SMALL_DBM = [-30.0]
 # the first state sweeps wide; the others sweep around its compression point
-WIDE_DBM = np.arange(-21.0, 0.0, 1.5)
+WIDE_DBM = np.arange(-24.0, -7.5, 1.5)
 NEAR_DBM = np.arange(-3.0, 4.5, 1.5)
-FIRST = 0.4e-9
-DWELL = 0.3e-9
-READ = 0.15e-9
+# the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
+# 0.8 ns, and each later step of 1.5 dB for 0.2 ns before its read
+FIRST = 1.0e-9
+DWELL = 0.4e-9
+READ = 0.2e-9
 EDGE = 50e-12
 STEP = 1 / FREQ / 16
 Q1 = "@q.xdut.xdrv.xcore.xq1.qnpn13g2[ib]"

@@ -28,6 +28,16 @@ extracted core.
 the C2 branch at C2,min. A larger resistor raises the settling time of q, whose charge path
 runs through Cs. Left at 2 kohm in this cut.
 
+**Composition missed the whole element by 0.7 degrees.** With each load's reflection simulated
+alone, on ideal tap and vmid sources, the composed S21 differed from the whole element by up to
+0.71 degrees near the L1-C2 resonance (tt), against the 0.5 degree limit of the element bench.
+Cause: in place the two loads share the vmid net, whose RF return is two local capacitors of
+9.1 pF (about 0.3 ohm), and the tap nets, so each load sees the other. Fix: the grid simulates
+both loads as a pair on shared nets fed through the source resistance of the DAC and vmid
+blocks, and the trim composes with the pair's two-port. The largest difference fell to 0.22
+degrees and 0.025 dB. A 0.49 pF return at each tap, added first, left the difference unchanged
+and stays, since it costs nothing in settling.
+
 **Control loops piled up plots.** A 64 x 64 grid of the load in one ngspice process took
 700 s because every analysis kept its plot. Fix: `destroy all` after each point, and one copy
 of the load for each C2 code so that one AC run gives a whole row.
@@ -79,3 +89,25 @@ together. Fix: segments of w=4u, l=0.5u.
 **Slow operating points.** An operating point of the element with both DACs takes 3 to 12 s
 with gmin or source stepping, so 128 of them took over 20 minutes. Fix: the benches read the
 tap voltages from one transient and run operating points only where an AC analysis needs one.
+
+## 4 Benches
+
+**Gated tone read too early.** With windows of 0.3 ns the function bench read the element 4 to 6
+dB and 5 to 20 degrees away from its small-signal S21 in every stepped state (tt). Cause: the loads
+ring down with a time constant of about 0.1 ns, longer near C2's resonance, so the read started
+before the tone had settled. Fix: windows of 0.7 ns, read over the last 0.25 ns.
+
+**Gear damped the tone.** At the steps that gear integration takes by default the 28 GHz tone
+needs about 80 points a period, and with reltol 1e-3 it took 32 points and lost 1 dB. Fix: the
+tone benches use trapezoidal integration, which holds the amplitude within 0.05 dB at about 55
+points a period.
+
+**Small tone, tiny steps.** A -30 dBm tone is held to the absolute voltage tolerance, which cut
+the time step further. The function bench uses -25 dBm, 10 dB below the input compression point.
+
+**The logic doubles the cost of a time point.** d_cosim and its bridges add time points during
+the scan load and raise the cost of each from 21 to 30 ms. The function bench loads only the
+eight stepped entries and keeps scan_out digital.
+
+**A PWL time written with six digits repeated points.** Gate times near 2.265 us written with
+six significant digits fell on one another, and the run stalled. Fix: twelve digits.
