@@ -79,14 +79,24 @@ def state_figures(rows, levels):
             "vce_peak_v": float(rows[inside, 3:5].max()), "ib_min_ua": float(min(base) * 1e6)}
 
 
+def sweep_round(session, states, levels):
+    """One state of each half at once, as separate runs, with the levels given for each."""
+    names = [f"tone_{c1}_{c2}" for c1, c2 in states]
+    session.run_together([(name, deck(c1, c2, name, level), ["benches/element_top.spice"])
+                          for name, (c1, c2), level in zip(names, states, levels)])
+    return [state_figures(read_rows(session.path(f"{name}.txt"), 7), level) for name, level in zip(names, levels)]
+
+
 def run(session, report=print):
+    """Two halves of the states at once: each sweeps its first state wide and its second near that one."""
+    halves = [STATES[0::2], STATES[1::2]]
+    wide = np.concatenate([SMALL_DBM, WIDE_DBM])
+    first = sweep_round(session, [half[0] for half in halves], [wide, wide])
+    near = [np.concatenate([SMALL_DBM, np.round(figures["ip1db_dbm"] * 2) / 2 + NEAR_DBM]) for figures in first]
+    second = sweep_round(session, [half[1] for half in halves], near)
+
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
-    levels = np.concatenate([SMALL_DBM, WIDE_DBM])
-    for c1, c2 in STATES:
-        name = f"tone_{c1}_{c2}"
-        session.run(name, deck(c1, c2, name, levels), parents=["benches/element_top.spice"])
-        figures = state_figures(read_rows(session.path(f"{name}.txt"), 7), levels)
-        levels = np.concatenate([SMALL_DBM, np.round(figures["ip1db_dbm"] * 2) / 2 + NEAR_DBM])
+    for (c1, c2), figures in zip([half[0] for half in halves] + [half[1] for half in halves], first + second):
         report(f"state c1 {c1} c2 {c2}: gain {figures['gain_db']:.2f} dB, OP1dB {figures['op1db_dbm']:.2f} dBm "
                f"at {figures['ip1db_dbm']:.2f} dBm in, peak Vce {figures['vce_peak_v']:.3f} V, "
                f"least Ib {figures['ib_min_ua']:.1f} uA")

@@ -5,6 +5,13 @@ its fix. Figures come from schematic simulations at the corner named.
 
 ## 1 Reflective load
 
+**Trim window too narrow at slow_cold.** With the 32 states held in a 1 dB window of |S21|, the
+trim reached 3.06 degrees rms at slow_cold against the specification's 3 degrees. Cause: the
+steep C(V) leaves few pairs in a narrow gain band where the phase steps are coarse. Fix: a
+window of 1.5 dB, whose spread of at most 0.75 dB still keeps 0.25 dB to the specification's
+1 dB. Recomposed from the grids of that run, the trim then reaches 2.28 degrees at slow_cold and
+0.87 degrees at tt.
+
 **Load sized for the best single phase gave no common gain.** The first sizing search kept the
 highest |Gamma_T| that still covered every phase, and chose L1 420 pH with C1 107 to 393 fF
 and C2 50 to 186 fF. On that load no band of 1 dB of |Gamma_T| covers 360 degrees, so the
@@ -96,6 +103,12 @@ tap voltages from one transient and run operating points only where an AC analys
 dB and 5 to 20 degrees away from its small-signal S21 in every stepped state (tt). Cause: the loads
 ring down with a time constant of about 0.1 ns, longer near C2's resonance, so the read started
 before the tone had settled. Fix: windows of 0.7 ns, read over the last 0.25 ns.
+
+**P1dB read a false compression point.** The compression sweep read its small-signal gain from a
+first level of 0.4 ns, which came out 0.8 dB high at tt. At fast_hot, in the state (96, 32),
+the reading at -30 dBm stood 1.5 dB above the next level and the bench reported -9.2 dBm.
+Cause: the loads had not rung down. Fix: the first level lasts 1.0 ns and every later step of
+1.5 dB settles for 0.2 ns before its read.
 
 **Gear damped the tone.** At the steps that gear integration takes by default the 28 GHz tone
 needs about 80 points a period, and with reltol 1e-3 it took 32 points and lost 1 dB. Fix: the
