@@ -13,7 +13,7 @@ STATES = [(0, 0), (127, 127), (32, 96), (96, 32)]
 SMALL_DBM = [-30.0]
 # the first state sweeps wide; the others sweep around its compression point
 WIDE_DBM = np.arange(-24.0, -7.5, 1.5)
-NEAR_DBM = np.arange(-3.0, 4.5, 1.5)
+NEAR_DBM = np.arange(-3.0, 7.5, 1.5)
 # the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
 # 0.8 ns, and each later step of 1.5 dB for 0.2 ns before its read
 FIRST = 1.0e-9
@@ -80,11 +80,24 @@ def state_figures(rows, levels):
 
 
 def sweep_round(session, states, levels):
-    """One state of each half at once, as separate runs, with the levels given for each."""
+    """One state of each half at once, as separate runs, with the levels given for each.
+
+    A state that a near sweep leaves short of 1 dB of compression is swept again over the wide levels.
+    """
     names = [f"tone_{c1}_{c2}" for c1, c2 in states]
     session.run_together([(name, deck(c1, c2, name, level), ["benches/element_top.spice"])
                           for name, (c1, c2), level in zip(names, states, levels)])
-    return [state_figures(read_rows(session.path(f"{name}.txt"), 7), level) for name, level in zip(names, levels)]
+    figures = []
+    for name, (c1, c2), level in zip(names, states, levels):
+        try:
+            figures.append(state_figures(read_rows(session.path(f"{name}.txt"), 7), level))
+        except measure.MeasureError as failure:
+            wide = np.concatenate([SMALL_DBM, WIDE_DBM])
+            if "not compressed" not in str(failure) or np.array_equal(level, wide):
+                raise
+            session.run(f"{name}_wide", deck(c1, c2, f"{name}_wide", wide), parents=["benches/element_top.spice"])
+            figures.append(state_figures(read_rows(session.path(f"{name}_wide.txt"), 7), wide))
+    return figures
 
 
 def run(session, report=print):

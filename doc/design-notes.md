@@ -1,7 +1,9 @@
 # Pudrin design notes
 
 Each entry is a design failure met while building the element: what failed, its cause, and
-its fix. Figures come from schematic simulations at the corner named.
+its fix. Every figure comes from a schematic simulation at the corner named. Figures of the
+element's benches come from the sign-off runs of 2026-12-20; the others come from the block
+decks run while designing on that day, which are not part of the project.
 
 ## 1 Reflective load
 
@@ -109,6 +111,12 @@ first level of 0.4 ns, which came out 0.8 dB high at tt. At fast_hot, in the sta
 the reading at -30 dBm stood 1.5 dB above the next level and the bench reported -9.2 dBm.
 Cause: the loads had not rung down. Fix: the first level lasts 1.0 ns and every later step of
 1.5 dB settles for 0.2 ns before its read.
+
+**A near sweep stopped short of compression.** With the p1db states run in two halves at once,
+the second state of a half swept from 3 dB below to 3 dB above the first state's compression
+point, and at fast_hot the state (96, 32) was not yet compressed by 1 dB at the top (clean-clone
+run of commit 95f5290). Fix: the near sweep reaches 6 dB above, and a state still short of
+1 dB is swept again over the wide levels.
 
 **Gear damped the tone.** At the steps that gear integration takes by default the 28 GHz tone
 needs about 80 points a period, and with reltol 1e-3 it took 32 points and lost 1 dB. Fix: the
