@@ -7,6 +7,8 @@
 * ---------------------------------------------------------------------------
 * RF path
 * ---------------------------------------------------------------------------
+* xrtps stays the first instance: the element bench simulates its loads alone, and a
+* mismatch sample draws per instance in netlist order
 xrtps rfin iso t1 t2 vm vss rtps
 xdrv  iso rfout r1 r2 vdd vss driver
 

@@ -64,8 +64,9 @@ covers the fix. Findings R1 to R8 come from the first review, and P1 from a seco
      - A 16,384-point grid of the whole element, a tone through the whole scan load and a
        P1dB sweep with the DACs in circuit take 75 to 120 minutes on 8 cores.
      - serious
-     - ``element`` steps both codes together on the whole element for the tap voltages,
-       simulates the load grid on 128 pairs of loads, and composes. ``function`` loads
+     - ``element`` reads the tap voltages of every code from one transient of the whole
+       element, simulates the load grid on the element's own pair of loads alone, and
+       composes. ``function`` loads
        only the stepped entries and gates the tone. ``p1db`` steps the tone's power
        within one transient a state and interpolates, which costs less than a bisection.
      - Run times recorded from the CI run in ``doc/run-times.md``
@@ -87,9 +88,9 @@ covers the fix. Findings R1 to R8 come from the first review, and P1 from a seco
        read with both codes stepped together is wrong for other C2 codes, by about 5
        degrees of Gamma_T near an open load.
      - serious
-     - Both loads are simulated as a pair on their shared tap and vmid nets at all
-       128 x 128 code pairs at 28 GHz, one pair for each C2 code with the C1 code stepped,
-       so any coupling inside or between the cores is in the grid. No branch
+     - The element's own pair of loads is simulated on its shared tap and vmid nets at
+       all 128 x 128 code pairs at 28 GHz, one S-parameter run of both ports for each
+       pair, so any coupling inside or between the cores is in the grid. No branch
        decomposition is used. The composition is kept for the hybrid and the driver.
      - ``element`` (``grid_fit_named``, and the 0.1 dB and 0.5 degree check of the
        composition on the whole element at 40 pairs)

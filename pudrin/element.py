@@ -60,21 +60,39 @@ def supplies():
 
 HOLD = 100e-9
 EDGE = 100e-12
-# a resistor string is linear, so the taps are read at every eighth code and the rest interpolated
-TAP_CODES = list(range(0, trim.CODES, 8)) + [trim.CODES - 1]
+# Taps are read in rising steps of eight codes, each held 100 ns, because a large code step
+# disturbs the whole string for a few hundred ns; a resistor string is linear, so the rest are
+# interpolated from the string itself.
+SETTLED_CODES = list(range(0, trim.CODES, 8)) + [trim.CODES - 1]
+# Then a shorter hold at each bit cleared from 127, two alternating patterns and each low bit
+# alone, where only the selection is checked: a swapped or stuck bit moves one of the reads by a
+# step or more from its string node. The order keeps every step under 44 codes.
+CHECK_CODES = [126, 125, 123, 119, 111, 95, 63, 85, 42, 4, 2, 1]
+CHECK_HOLD = 80e-9
+# the string node k of dac7 is tap k; tap 0 is vss
+STRING_NODE = "xdut.xdac{dac}.t{code}"
+# a read through the selection may differ from its string node by leakage alone
+SELECT_MV = 1.0
 
 
-def code_steps(vdd, codes=TAP_CODES, hold=HOLD, edge=EDGE):
-    """PWL sources that step both codes together through the codes given, one a hold time."""
+def read_plan():
+    """Codes in the order stepped, the hold of each, and the time at which each is read."""
+    codes = SETTLED_CODES + CHECK_CODES
+    holds = np.array([HOLD] * len(SETTLED_CODES) + [CHECK_HOLD] * len(CHECK_CODES))
+    ends = np.cumsum(holds)
+    return codes, ends - holds, ends - holds / 20
+
+
+def code_steps(vdd, codes, starts, edge=EDGE):
+    """PWL sources that step both codes together through the codes given, each from its start time."""
     lines = []
     for dac in (1, 2):
         for bit in range(BITS):
             level = vdd if codes[0] >> bit & 1 else 0
             points = [f"0 {level}"]
-            for index, code in enumerate(codes[1:], start=1):
+            for code, start in zip(codes[1:], starts[1:]):
                 new = vdd if code >> bit & 1 else 0
                 if new != level:
-                    start = index * hold
                     points += [f"{start:.6g} {level}", f"{start + edge:.6g} {new}"]
                     level = new
             lines += [f"vd{dac}_{bit} d{dac}_{bit}_drv 0 pwl({' '.join(points)})",
@@ -82,23 +100,87 @@ def code_steps(vdd, codes=TAP_CODES, hold=HOLD, edge=EDGE):
     return "\n".join(lines)
 
 
+def string_probes():
+    return [f"v({STRING_NODE.format(dac=dac, code=code)})" for dac in (1, 2) for code in range(1, trim.CODES)]
+
+
 def tap_voltages(session):
-    """t1, t2 and vmid of the whole element for every code, both codes stepped together in one transient."""
-    stop = len(TAP_CODES) * HOLD
-    body = "\n".join([supplies(), code_steps(session.vdd, TAP_CODES), top_instance(), "rin rfin 0 50",
-                      "rload rfout 0 50", ".save v(xdut.t1) v(xdut.t2) v(xdut.vm)",
-                      f".tran {HOLD / 20:.4g} {stop:.6g} 0 {HOLD / 10:.4g}",
-                      ".control", "run", "set wr_singlescale",
-                      "wrdata taps.txt v(xdut.t1) v(xdut.t2) v(xdut.vm)", ".endc"])
+    """t1, t2 and vmid of the whole element for every code, and the worst read through the selection.
+
+    The string carries no current into the selection, so tap k is string node k; the string is
+    read for every code at once at the operating point, where code 0 is held. Every code read
+    through the selection is compared with its string node at the same instant.
+    """
+    codes, starts, read = read_plan()
+    outputs = ["v(xdut.t1)", "v(xdut.t2)", "v(xdut.vm)"]
+    probes = outputs + string_probes()
+    body = "\n".join([supplies(), code_steps(session.vdd, codes, starts), top_instance(), "rin rfin 0 50",
+                      "rload rfout 0 50", f".save {' '.join(probes)}",
+                      f".tran {HOLD / 20:.4g} {read[-1] + CHECK_HOLD / 20:.6g} 0 {CHECK_HOLD / 10:.4g}",
+                      ".control", "run", "set wr_singlescale", f"wrdata taps.txt {' '.join(probes)}", ".endc"])
     session.run("taps", body)
-    rows = read_rows(session.path("taps.txt"), 4)
-    read = (np.arange(len(TAP_CODES)) + 1) * HOLD - HOLD / 20
-    sampled = np.array([np.interp(read, rows[:, 0], rows[:, column]) for column in (1, 2)])
-    if np.any(np.diff(sampled, axis=1) <= 0):
+    rows = read_rows(session.path("taps.txt"), 1 + len(probes))
+    at_read = np.array([np.interp(read, rows[:, 0], rows[:, column]) for column in range(1, 1 + len(probes))])
+    string = np.zeros((2, trim.CODES, len(codes)))
+    string[:, 1:] = at_read[3:].reshape(2, trim.CODES - 1, len(codes))
+    at_code = string[:, codes, np.arange(len(codes))]
+    taps, worst_mv = combine_taps(string[:, :, 0], at_read[:2], at_code, codes, len(SETTLED_CODES))
+    return taps, float(at_read[2, 0]), worst_mv
+
+
+def combine_taps(string, selected, at_code, codes, settled, limit_mv=SELECT_MV):
+    """Tap voltage of every code from the string nodes and the reads through the selection.
+
+    string: (2, 128) string node voltages at the operating point, node 0 at vss; selected: (2, n)
+    the DAC outputs read at the codes given, whose first `settled` were held long enough to settle;
+    at_code: (2, n) the string node of each code read, at the same instant. A settled read's
+    difference from the operating-point string (the load's pull on the string, and leakage) is
+    interpolated onto every code. Returns the taps and the largest read-to-node difference in mV.
+    """
+    string, selected, at_code = (np.asarray(array, dtype=float) for array in (string, selected, at_code))
+    codes = np.asarray(codes)
+    if string.shape != (2, trim.CODES) or selected.shape != (2, len(codes)) or at_code.shape != selected.shape:
+        raise SimulationError("tap reads of the wrong shape")
+    steady = codes[:settled]
+    if len(set(steady.tolist())) != settled or steady.min() != 0 or steady.max() != trim.CODES - 1:
+        raise SimulationError("the settled codes must be distinct and include both ends")
+    if not (np.all(np.isfinite(string)) and np.all(np.isfinite(selected)) and np.all(np.isfinite(at_code))):
+        raise SimulationError("a tap read is not a number")
+    offset = selected - at_code
+    worst = np.unravel_index(np.abs(offset).argmax(), offset.shape)
+    if abs(offset[worst]) * 1e3 > limit_mv:
+        raise SimulationError(f"DAC {worst[0] + 1} at code {codes[worst[1]]} reads "
+                              f"{offset[worst] * 1e3:.2f} mV off its string node")
+    order = np.argsort(steady)
+    shift = (selected[:, :settled] - string[:, steady])[:, order]
+    taps = string + np.array([np.interp(np.arange(trim.CODES), steady[order], line) for line in shift])
+    if np.any(np.diff(taps, axis=1) <= 0):
         raise SimulationError("a DAC is not monotonic")
-    codes = np.arange(trim.CODES)
-    taps = np.array([np.interp(codes, TAP_CODES, line) for line in sampled])
-    return taps, float(np.interp(read[-1], rows[:, 0], rows[:, 3]))
+    return taps, float(abs(offset[worst]) * 1e3)
+
+
+# ---------------------------------------------------------------------------
+# The element's RTPS split at its loads
+# ---------------------------------------------------------------------------
+
+def split_rtps():
+    """rtps with each load's port brought out apart from its hybrid node, as rtps_split.
+
+    Ports: those of rtps, then thru and cpl (the hybrid side), then pa and pb (the load side).
+    Every instance stays in its place, so a mismatch sample draws the same values for the same
+    instances as in the whole element.
+    """
+    rtps = re.sub(r"\n\+", " ", (ROOT / "cells/rtps.spice").read_text())
+    loads = re.findall(r"(?im)^x(la|lb)\s+(\S+)\s.*\bpi_load\b.*$", rtps)
+    if sorted(name for name, _ in loads) != ["la", "lb"]:
+        raise SimulationError("cells/rtps.spice must hold the loads xla and xlb")
+    nodes = dict(loads)
+    for name, port in (("la", "pa"), ("lb", "pb")):
+        rtps = re.sub(rf"(?im)^(x{name})\s+\S+\s", rf"\1 {port} ", rtps)
+    rtps, found = re.subn(r"(?im)^\.subckt\s+rtps\s+(.*)$", rf".subckt rtps_split \1 {nodes['la']} {nodes['lb']} pa pb", rtps)
+    if found != 1:
+        raise SimulationError("cells/rtps.spice must define rtps")
+    return re.sub(r"(?im)^\.ends\s+rtps\b", ".ends rtps_split", rtps)
 
 
 # ---------------------------------------------------------------------------
@@ -111,25 +193,25 @@ VMID_SOURCE = 300
 NET_WIRE = "30f"
 
 
-def pair_deck(taps, vmid, excited):
-    """Both loads on their shared tap and vmid nets, one pair for each C2 code, with port A or B driven.
+def grid_deck(taps, vmid):
+    """The element's own pair of loads on their shared tap and vmid nets, at every code pair.
 
-    The port sources ride on the t1 source, so the ports add no DC at the loads.
+    The RTPS is the first instance of pudrin, and here the only one, so its loads draw the same
+    mismatch values as in the element. Its hybrid is terminated and left off the loads. The ports
+    ride on the t1 source, so they add no DC at the loads.
     """
-    drive = {"a": 1 if excited == "a" else 0, "b": 1 if excited == "b" else 0}
-    lines = [f"vt1 t1 0 dc {taps[0, 0]}", f"vm vm 0 dc {vmid}"]
-    for j in range(trim.CODES):
-        lines += [f"vt2_{j} t2_{j} 0 dc {taps[1, j]}",
-                  f"rt1_{j} t1 n1_{j} {TAP_SOURCE}", f"rt2_{j} t2_{j} n2_{j} {TAP_SOURCE}", f"rvm_{j} vm m_{j} {VMID_SOURCE}",
-                  f"xw1_{j} n1_{j} 0 cparasitic c={NET_WIRE}", f"xw2_{j} n2_{j} 0 cparasitic c={NET_WIRE}",
-                  f"xwm_{j} m_{j} 0 cparasitic c={NET_WIRE}"]
-        for side in "ab":
-            lines += [f"v{side}{j} s{side}{j} t1 dc 0 ac {drive[side]}", f"r{side}{j} s{side}{j} p{side}{j} 50",
-                      f"x{side}{j} p{side}{j} n1_{j} n2_{j} m_{j} 0 pi_load"]
-    probes = " ".join(f"v(p{side}{j})" for j in range(trim.CODES) for side in "ab")
-    loop = "\n".join(f"alter vt1 dc = {taps[0, i]}\nac lin 1 {FREQ} {FREQ}\nwrdata grid_{excited}.txt {probes}\n"
-                     "destroy all" for i in range(trim.CODES))
-    return "\n".join(lines + [".control", "set appendwrite", "set wr_singlescale", loop, ".endc"])
+    lines = [split_rtps(), "xrtps hin hiso n1 n2 m 0 hthru hcpl pa pb rtps_split", f"vt1 t1 0 dc {taps[0, 0]}", f"vt2 t2 0 dc {taps[1, 0]}", f"vm vm 0 dc {vmid}",
+             f"rt1 t1 n1 {TAP_SOURCE}", f"rt2 t2 n2 {TAP_SOURCE}", f"rvm vm m {VMID_SOURCE}",
+             f"xw1 n1 0 cparasitic c={NET_WIRE}", f"xw2 n2 0 cparasitic c={NET_WIRE}", f"xwm m 0 cparasitic c={NET_WIRE}",
+             "rhin hin 0 50", "rhiso hiso 0 50", "rhthru hthru 0 50", "rhcpl hcpl 0 50",
+             "v1 pa t1 dc 0 ac 1 portnum 1 z0 50", "v2 pb t1 dc 0 ac 0 portnum 2 z0 50",
+             ".control", "set appendwrite", "set wr_singlescale"]
+    for i in range(trim.CODES):
+        lines.append(f"alter vt1 dc = {taps[0, i]}")
+        for j in range(trim.CODES):
+            lines += [f"alter vt2 dc = {taps[1, j]}", f"sp lin 1 {FREQ} {FREQ}",
+                      "wrdata grid.txt s_1_1 s_1_2 s_2_1 s_2_2", "destroy all"]
+    return "\n".join(lines + [".endc"])
 
 
 def load_grid(session, taps, vmid):
@@ -138,21 +220,12 @@ def load_grid(session, taps, vmid):
     Both loads share their tap and vmid nets as they do in place, so the pair carries the coupling
     through those nets, and every grid point is a simulation of its own code pair.
     """
-    volts = {}
-    for excited in "ab":
-        session.path(f"grid_{excited}.txt").unlink(missing_ok=True)
-    session.run_together([(f"grid_{excited}", pair_deck(taps, vmid, excited), ["cells/pi_load.spice"])
-                          for excited in "ab"])
-    for excited in "ab":
-        values = complex_columns(read_rows(session.path(f"grid_{excited}.txt"), 1 + 4 * trim.CODES))
-        if values.shape != (trim.CODES, 2 * trim.CODES):
-            raise SimulationError(f"the grid came back {values.shape}")
-        volts[excited] = values.reshape(trim.CODES, trim.CODES, 2)
-    # S_kl = 2 V_k - delta_kl for a 1 V source behind 50 ohm at port l
-    load = 2 * np.stack([volts["a"], volts["b"]], axis=-1)
-    load[..., 0, 0] -= 1
-    load[..., 1, 1] -= 1
-    return load
+    session.path("grid.txt").unlink(missing_ok=True)
+    session.run("grid", grid_deck(taps, vmid), ["cells/pi_load.spice"])
+    values = complex_columns(read_rows(session.path("grid.txt"), 9))
+    if values.shape != (trim.CODES ** 2, 4):
+        raise SimulationError(f"the grid came back {values.shape}")
+    return values.reshape(trim.CODES, trim.CODES, 2, 2)
 
 
 # ---------------------------------------------------------------------------
@@ -160,22 +233,17 @@ def load_grid(session, taps, vmid):
 # ---------------------------------------------------------------------------
 
 def open_cells():
-    """rtps and pudrin with both loads taken out and their hybrid nodes brought out as the first ports."""
-    rtps = re.sub(r"\n\+", " ", (ROOT / "cells/rtps.spice").read_text())
-    loads = re.findall(r"(?im)^(x(la|lb))\s+(\S+)\s.*\bpi_load\b.*$", rtps)
-    if len(loads) != 2:
-        raise SimulationError("cells/rtps.spice must hold the loads xla and xlb")
-    nodes = " ".join(node for _, _, node in sorted(loads, key=lambda found: found[1]))
-    rtps = re.sub(r"(?im)^x(la|lb)\s.*\bpi_load\b.*$", "", rtps)
-    rtps = re.sub(r"(?im)^\.subckt\s+rtps\s", f".subckt rtps_open {nodes} ", rtps)
-    rtps = re.sub(r"(?im)^\.ends\s+rtps\b", ".ends rtps_open", rtps)
+    """rtps_split and pudrin_open: pudrin with the hybrid nodes of both loads brought out first.
+
+    The loads stay in place on their taps, off the hybrid, so the instances keep their order.
+    """
     top = re.sub(r"\n\+", " ", (ROOT / "cells/pudrin.spice").read_text())
-    top, found = re.subn(r"(?im)^xrtps\s+(.*?)\s+rtps\s*$", r"xrtps load_a load_b \1 rtps_open", top)
+    top, found = re.subn(r"(?im)^xrtps\s+(.*?)\s+rtps\s*$", r"xrtps \1 load_a load_b off_a off_b rtps_split", top)
     if found != 1:
         raise SimulationError("cells/pudrin.spice must instantiate rtps once, as xrtps")
     top = re.sub(r"(?im)^\.subckt\s+pudrin\s", ".subckt pudrin_open load_a load_b ", top)
     top = re.sub(r"(?im)^\.ends\s+pudrin\b", ".ends pudrin_open", top)
-    return rtps + "\n" + top
+    return split_rtps() + "\n" + top
 
 
 def four_port(session):
@@ -233,7 +301,7 @@ def write_touchstone(folder, s11, s21):
 # ---------------------------------------------------------------------------
 
 def run(session, report=print):
-    taps, vmid = tap_voltages(session)
+    taps, vmid, select_mv = tap_voltages(session)
     load = load_grid(session, taps, vmid)
     named, transposed = trim.check_grid(load[..., 0, 0])
     network = four_port(session)
@@ -269,6 +337,7 @@ def run(session, report=print):
         "compose_err_db": float(error_db.max()),
         "compose_err_deg": float(error_deg.max()),
         "tap1_min_v": float(taps[0].min()), "tap1_max_v": float(taps[0].max()), "vmid_v": vmid,
+        "tap_select_mv": select_mv,
     }
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")

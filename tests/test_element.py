@@ -1,0 +1,125 @@
+# ============================================================================
+# test_element.py  Tap reads and the split of the element at its loads
+# ============================================================================
+import re
+
+import numpy as np
+import pytest
+
+from pudrin import element, trim
+from pudrin.ngspice import SimulationError
+
+CODES = element.SETTLED_CODES + element.CHECK_CODES
+SETTLED = len(element.SETTLED_CODES)
+LSB = 0.55 / 128
+
+
+def string_line():
+    return np.vstack([np.arange(trim.CODES) * LSB, np.arange(trim.CODES) * LSB * 0.9])
+
+
+def reads(string, offset_mv):
+    """Reads through the selection that sit offset_mv (one value per code read) above the string."""
+    at_code = string[:, CODES]
+    return at_code + np.asarray(offset_mv) * 1e-3, at_code
+
+
+def test_constant_offset_lands_on_every_code():
+    string = string_line()
+    selected, at_code = reads(string, np.full((2, len(CODES)), 0.2))
+    taps, worst = element.combine_taps(string, selected, at_code, CODES, SETTLED)
+    assert worst == pytest.approx(0.2)
+    assert np.allclose(taps - string, 0.2e-3, atol=1e-12)
+
+
+def test_offset_is_interpolated_between_the_codes_read():
+    string = string_line()
+    offset = np.array([CODES, CODES]) / 127 * 0.4
+    selected, at_code = reads(string, offset)
+    taps, worst = element.combine_taps(string, selected, at_code, CODES, SETTLED)
+    assert worst == pytest.approx(0.4)
+    assert (taps[0, 100] - string[0, 100]) * 1e3 == pytest.approx(0.4 * 100 / 127)
+
+
+def test_string_pulled_by_the_load_lands_on_every_code():
+    """A string that moves while a code is held: the settled reads carry the move to every code."""
+    string = string_line()
+    pull = np.array([CODES, CODES]) / 127 * 0.8e-3
+    at_code = string[:, CODES] + pull
+    taps, worst = element.combine_taps(string, at_code, at_code, CODES, SETTLED)
+    assert worst == pytest.approx(0.0)
+    assert (taps[1, 60] - string[1, 60]) * 1e3 == pytest.approx(0.8 * 60 / 127)
+
+
+@pytest.mark.parametrize("big", [0, 1])
+def test_worst_offset_in_both_orders(big):
+    string = string_line()
+    offset = np.zeros((2, len(CODES)))
+    offset[0, CODES.index(32)] = [0.6, 0.3][big]
+    offset[1, CODES.index(64)] = [0.3, 0.6][big]
+    selected, at_code = reads(string, offset)
+    assert element.combine_taps(string, selected, at_code, CODES, SETTLED)[1] == pytest.approx(0.6)
+
+
+def test_swapped_bits_fail():
+    string = string_line()
+    selected, at_code = reads(string, np.zeros((2, len(CODES))))
+    # bits 0 and 1 swapped in DAC 2: code 1 selects node 2 and code 2 selects node 1
+    selected[1, CODES.index(1)], selected[1, CODES.index(2)] = string[1, 2], string[1, 1]
+    with pytest.raises(SimulationError, match="DAC 2 at code [12] "):
+        element.combine_taps(string, selected, at_code, CODES, SETTLED)
+
+
+def test_stuck_bit_fails():
+    string = string_line()
+    selected, at_code = reads(string, np.zeros((2, len(CODES))))
+    # bit 6 of DAC 1 stuck low: code 127 selects node 63
+    selected[0, CODES.index(127)] = string[0, 63]
+    with pytest.raises(SimulationError, match="DAC 1 at code 127"):
+        element.combine_taps(string, selected, at_code, CODES, SETTLED)
+
+
+def test_falling_string_fails():
+    string = string_line()
+    string[0, 40], string[0, 41] = string[0, 41], string[0, 40]
+    selected, at_code = reads(string, np.zeros((2, len(CODES))))
+    with pytest.raises(SimulationError, match="not monotonic"):
+        element.combine_taps(string, selected, at_code, CODES, SETTLED)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "no_top"])
+def test_garbled_reads_fail(garble):
+    string = string_line()
+    selected, at_code = reads(string, np.zeros((2, len(CODES))))
+    codes = list(CODES)
+    if garble == "nan":
+        selected[0, 3] = np.nan
+    elif garble == "short":
+        string = string[:, :-1]
+    else:
+        codes[codes.index(127)] = 120
+    with pytest.raises(SimulationError):
+        element.combine_taps(string, selected, at_code, codes, SETTLED)
+
+
+def instances(text, cell):
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)[0]
+    return [line.split()[0].lower() for line in body.splitlines() if line[:1].lower() == "x"]
+
+
+def test_split_keeps_every_instance_in_its_place():
+    """A mismatch sample draws per instance in netlist order, so the split must not move one."""
+    rtps = (element.ROOT / "cells/rtps.spice").read_text()
+    top = re.sub(r"\n\+", " ", (element.ROOT / "cells/pudrin.spice").read_text())
+    opened = element.open_cells()
+    assert instances(opened, "rtps_split") == instances(rtps, "rtps")
+    assert instances(opened, "pudrin_open") == instances(top, "pudrin")
+    assert re.search(r"(?im)^xla\s+pa\s", opened) and re.search(r"(?im)^xlb\s+pb\s", opened)
+
+
+def test_grid_deck_holds_the_rtps_first():
+    taps = string_line()
+    deck = element.grid_deck(taps, 0.6)
+    top = [line for line in deck.split(".ends rtps_split", 1)[1].splitlines() if line[:1].lower() == "x"]
+    assert top[0].split()[0] == "xrtps" and top[0].split()[-1] == "rtps_split"
+    assert deck.count("\nsp lin 1") == trim.CODES ** 2

@@ -86,5 +86,5 @@ Two commands do all set-up on a fresh machine.
 | `benches/` | Plain ngspice decks `idd`, `startup`, `stability`, and the element netlist with its code sources |
 | `pudrin/` | Trim, measurements, load sizing, scan stimulus and the command benches `element`, `function`, `p1db` |
 | `signoff/` | The configuration, the locked limits and the open items |
-| `tests/` | pytest tests of the trim, the measurements, the sizing and the scan stimulus |
+| `tests/` | pytest tests of the trim, the measurements, the tap reads, the sizing and the scan stimulus |
 | `doc/` | Design notes, the review table and the run times |

@@ -48,8 +48,38 @@ degrees and 0.025 dB. A 0.49 pF return at each tap, added first, left the differ
 and stays, since it costs nothing in settling.
 
 **Control loops piled up plots.** A 64 x 64 grid of the load in one ngspice process took
-700 s because every analysis kept its plot. Fix: `destroy all` after each point, and one copy
-of the load for each C2 code so that one AC run gives a whole row.
+700 s because every analysis kept its plot. Fix: `destroy all` after each point.
+
+**The grid took 12 of the element bench's 15 minutes.** With one copy of the load pair for each
+C2 code, 128 AC runs of 256 loads took about 4 minutes alone and up to 12 minutes with the other
+sign-off runs beside it, and the element run at fast_hot passed its 15 minutes (clean-clone run
+of commit 962b751). Cause: without a `.save` list every run kept all node voltages, and writing
+256 probes out of them cost about 1.2 s a run, twice the analysis. Fix: a single pair of loads
+stepped through all 16384 code pairs, each an S-parameter run of both ports at once; the grid
+takes about a minute and the element bench about 3.5 minutes at tt (design runs of 2026-12-20).
+
+**Mismatch samples composed another part.** At the four mismatch samples the composition missed
+the whole element by up to 2.4 dB and 16 degrees, and the bench stopped (clean-clone run of
+commit 093aa20). Cause: the kit draws mismatch per instance, in netlist order. The four-port
+took both loads out of the RTPS, so every instance after them, the driver and its bias among
+them, drew other values: its gain came out 1.3 dB below the element's at sample 2. The grid's
+loads were other instances as well. Fix: the four-port keeps both loads in place on their taps,
+off the hybrid, and the grid simulates the element's own pair: the RTPS is the first instance of
+pudrin, and alone in the grid deck, so its loads draw what they draw in the element. The
+composition then holds 0.008 dB and 0.10 degrees at sample 2, and the trim reaches 0.62 and 0.65
+degrees rms at samples 2 and 3 (design runs of 2026-12-20). A test holds the order of the
+instances.
+
+**Tap reads disturbed by the code steps.** Read through the selection in one transient, a code
+step of 30 or more codes moved the whole string by 1 to 3 mV for some 500 ns (tt), and at
+fast_hot a held code pulls the string by up to 0.8 mV. Taps taken from the operating-point string
+with the late reads' differences missed the element by 1.05 degrees at tt and 1.74 degrees at
+fast_hot (design runs of 2026-12-20). Fix: the taps come from the operating-point string, which
+carries the mismatch of every segment, plus the difference read after rising steps of eight
+codes held 100 ns each; codes that check the selection bit by bit are read last, against
+their string node at the same instant. The composition then holds 0.025 dB and 0.21 degrees at
+tt, 0.025 dB and 0.21 degrees at slow_cold and 0.016 dB and 0.30 degrees at fast_hot (design
+runs of 2026-12-20).
 
 ## 2 Driver and bias
 
