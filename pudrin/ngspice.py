@@ -53,10 +53,9 @@ class Session:
         return deck
 
     def check(self, deck, returncode, text):
-        log = deck.with_suffix(".log")
-        log.write_text(text)
         found = ERROR.search(text)
         if returncode != 0 or found:
+            log = deck.with_suffix(".log")
             raise SimulationError(f"{deck}: {found[0] if found else 'exit ' + str(returncode)}; see {log}")
         return text
 
@@ -64,24 +63,31 @@ class Session:
         return self.run_together([(name, body, parents)])[0]
 
     def run_together(self, decks):
-        """Run independent decks as separate ngspice processes at once; each keeps one thread."""
+        """Run independent decks as separate ngspice processes at once; each keeps one thread.
+
+        Each process writes straight to its log file: a pipe read one process after the other
+        would stall the others once their output filled it.
+        """
         started = []
-        for name, body, parents in decks:
-            deck = self.write(name, body, parents)
-            started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
-                                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
-        texts = []
         try:
-            for deck, process in started:
+            for name, body, parents in decks:
+                deck = self.write(name, body, parents)
+                log = deck.with_suffix(".log").open("w")
+                started.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                                            stdout=log, stderr=subprocess.STDOUT)))
+            texts = []
+            for deck, log, process in started:
                 try:
-                    text, _ = process.communicate(timeout=self.minutes * 60)
+                    process.wait(timeout=self.minutes * 60)
                 except subprocess.TimeoutExpired:
                     raise SimulationError(f"{deck} ran over {self.minutes} minutes") from None
-                texts.append(self.check(deck, process.returncode, text))
+                log.close()
+                texts.append(self.check(deck, process.returncode, deck.with_suffix(".log").read_text()))
         finally:
-            for _, process in started:
+            for _, log, process in started:
                 if process.poll() is None:
                     process.kill()
+                log.close()
         return texts
 
     def path(self, name):

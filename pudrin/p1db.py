@@ -11,11 +11,14 @@ from .ngspice import Session, SimulationError, read_rows
 FREQ = 28e9
 STATES = [(0, 0), (127, 127), (32, 96), (96, 32)]
 SMALL_DBM = [-30.0]
-# the first state sweeps wide; the others sweep around its compression point
-WIDE_DBM = np.arange(-24.0, -7.5, 1.5)
-NEAR_DBM = np.arange(-3.0, 7.5, 1.5)
+# The states compress at -16 to -13 dBm in over the corners, so one sweep in steps of 2 dB serves
+# them all. A state that it leaves short of 1 dB of compression, or compressed by 1 dB already at
+# its first level, is swept again above or below.
+SWEEP_DBM = np.arange(-19.0, -10.5, 2.0)
+HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
+LOW_DBM = np.arange(-27.0, -18.5, 2.0)
 # the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
-# 0.8 ns, and each later step of 1.5 dB for 0.2 ns before its read
+# 1.2 ns, and each later step of 2 dB for 0.2 ns before its read
 FIRST = 1.0e-9
 DWELL = 0.4e-9
 READ = 0.2e-9
@@ -60,56 +63,72 @@ def deck(c1, c2, name, levels):
         ".control", "run", "set wr_singlescale", f"wrdata {name}.txt {PROBES}", ".endc"])
 
 
+class NotCompressed(measure.MeasureError):
+    pass
+
+
+class CompressedAtFirst(measure.MeasureError):
+    pass
+
+
 def state_figures(rows, levels):
-    """Gain at every level, P1dB, and the swing and base current over the first compressed level."""
+    """Gain at every level, P1dB, and the peak Vce and least base current at P1dB.
+
+    The swing and the base current are read over every level's window and interpolated to the
+    input power of 1 dB compression.
+    """
     time = rows[:, 0]
     starts, stops = windows(levels)
-    gain, pin = [], []
+    gain, pin, swing, base = [], [], [], []
     for start, stop in zip(starts, stops):
         source = measure.tone_phasor(time, rows[:, 1], FREQ, start, stop)
         out = measure.tone_phasor(time, rows[:, 2], FREQ, start, stop)
         pin.append(10 * np.log10(abs(source) ** 2 / 8 / 50 * 1e3))
         gain.append(10 * np.log10(abs(out) ** 2 / 2 / 50 * 1e3) - pin[-1])
-    op1db, ip1db, small = measure.p1db_from_sweep(np.array(pin), np.array(gain), small_points=len(SMALL_DBM))
-    level = int(np.searchsorted(pin, ip1db))
-    inside = (time >= starts[level]) & (time <= stops[level])
-    # the base current averaged over whole cycles, since the instantaneous one is mostly capacitive
-    base = [measure.window_mean(time, rows[:, column], FREQ, starts[level], stops[level]) for column in (5, 6)]
-    return {"op1db_dbm": op1db, "ip1db_dbm": ip1db, "gain_db": small,
-            "vce_peak_v": float(rows[inside, 3:5].max()), "ib_min_ua": float(min(base) * 1e6)}
+        inside = (time >= start) & (time <= stop)
+        swing.append(rows[inside, 3:5].max())
+        # averaged over whole cycles, since the instantaneous base current is mostly capacitive
+        base.append(min(measure.window_mean(time, rows[:, column], FREQ, start, stop) for column in (5, 6)))
+    pin, gain = np.array(pin), np.array(gain)
+    small = len(SMALL_DBM)
+    if np.mean(gain[:small]) - gain[-1] < 1.0:
+        raise NotCompressed(f"not compressed by 1 dB at {pin[-1]:.1f} dBm in")
+    if np.mean(gain[:small]) - gain[small] >= 1.0:
+        raise CompressedAtFirst(f"compressed by 1 dB already at {pin[small]:.1f} dBm in")
+    op1db, ip1db, small_gain = measure.p1db_from_sweep(pin, gain, small_points=small)
+    return {"op1db_dbm": op1db, "ip1db_dbm": ip1db, "gain_db": small_gain,
+            "vce_peak_v": float(np.interp(ip1db, pin, swing)), "ib_min_ua": float(np.interp(ip1db, pin, base) * 1e6)}
 
 
-def sweep_round(session, states, levels):
-    """One state of each half at once, as separate runs, with the levels given for each.
-
-    A state that a near sweep leaves short of 1 dB of compression is swept again over the wide levels.
-    """
-    names = [f"tone_{c1}_{c2}" for c1, c2 in states]
+def sweep(session, states, levels, tag=""):
+    """Each state as a run of its own, all at once; returns the figures or the failure of each."""
+    names = [f"tone_{c1}_{c2}{tag}" for c1, c2 in states]
     session.run_together([(name, deck(c1, c2, name, level), ["benches/element_top.spice"])
                           for name, (c1, c2), level in zip(names, states, levels)])
-    figures = []
-    for name, (c1, c2), level in zip(names, states, levels):
+    results = []
+    for name, level in zip(names, levels):
         try:
-            figures.append(state_figures(read_rows(session.path(f"{name}.txt"), 7), level))
-        except measure.MeasureError as failure:
-            wide = np.concatenate([SMALL_DBM, WIDE_DBM])
-            if "not compressed" not in str(failure) or np.array_equal(level, wide):
-                raise
-            session.run(f"{name}_wide", deck(c1, c2, f"{name}_wide", wide), parents=["benches/element_top.spice"])
-            figures.append(state_figures(read_rows(session.path(f"{name}_wide.txt"), 7), wide))
-    return figures
+            results.append(state_figures(read_rows(session.path(f"{name}.txt"), 7), level))
+        except (NotCompressed, CompressedAtFirst) as failure:
+            results.append(failure)
+    return results
 
 
 def run(session, report=print):
-    """Two halves of the states at once: each sweeps its first state wide and its second near that one."""
-    halves = [STATES[0::2], STATES[1::2]]
-    wide = np.concatenate([SMALL_DBM, WIDE_DBM])
-    first = sweep_round(session, [half[0] for half in halves], [wide, wide])
-    near = [np.concatenate([SMALL_DBM, np.round(figures["ip1db_dbm"] * 2) / 2 + NEAR_DBM]) for figures in first]
-    second = sweep_round(session, [half[1] for half in halves], near)
+    """Every state at once over one sweep, and again above or below it where the sweep missed."""
+    first = np.concatenate([SMALL_DBM, SWEEP_DBM])
+    results = sweep(session, STATES, [first] * len(STATES))
+    again = [k for k, result in enumerate(results) if isinstance(result, Exception)]
+    if again:
+        levels = [np.concatenate([SMALL_DBM, HIGH_DBM if isinstance(results[k], NotCompressed) else LOW_DBM])
+                  for k in again]
+        for k, result in zip(again, sweep(session, [STATES[k] for k in again], levels, tag="_again")):
+            if isinstance(result, Exception):
+                raise result
+            results[k] = result
 
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
-    for (c1, c2), figures in zip([half[0] for half in halves] + [half[1] for half in halves], first + second):
+    for (c1, c2), figures in zip(STATES, results):
         report(f"state c1 {c1} c2 {c2}: gain {figures['gain_db']:.2f} dB, OP1dB {figures['op1db_dbm']:.2f} dBm "
                f"at {figures['ip1db_dbm']:.2f} dBm in, peak Vce {figures['vce_peak_v']:.3f} V, "
                f"least Ib {figures['ib_min_ua']:.1f} uA")

@@ -139,14 +139,27 @@ before the tone had settled. Fix: windows of 0.7 ns, read over the last 0.25 ns.
 **P1dB read a false compression point.** The compression sweep read its small-signal gain from a
 first level of 0.4 ns, which came out 0.8 dB high at tt. At fast_hot, in the state (96, 32),
 the reading at -30 dBm stood 1.5 dB above the next level and the bench reported -9.2 dBm.
-Cause: the loads had not rung down. Fix: the first level lasts 1.0 ns and every later step of
-1.5 dB settles for 0.2 ns before its read.
+Cause: the loads had not rung down. Fix: the first level settles for 1.2 ns and every later
+step settles for 0.2 ns before its read.
 
 **A near sweep stopped short of compression.** With the p1db states run in two halves at once,
 the second state of a half swept from 3 dB below to 3 dB above the first state's compression
 point, and at fast_hot the state (96, 32) was not yet compressed by 1 dB at the top (clean-clone
-run of commit 95f5290). Fix: the near sweep reaches 6 dB above, and a state still short of
-1 dB is swept again over the wide levels.
+run of commit 95f5290). Fix: every state now sweeps the same levels, and a state that they leave
+short of 1 dB, or compressed by 1 dB at their first level, is swept again above or below.
+
+**Tone benches ran past 15 minutes in CI.** In the clean-clone run of commit 50c7616 the p1db run
+at fast_hot was stopped after 15 minutes, and the function runs took 14.0 to 14.8 minutes, with
+eight runs and their second ngspice processes sharing 8 cores. Cause: both DACs take about 96 %
+of the device evaluation of a whole-element transient (37 s against 1.6 s for 1 ns of tone with
+ideal taps, tt), so every time point costs about 10 ms, and p1db swept two states one after the
+other in each of its two processes, the first over 11 levels. Worse, the runner read the output
+of its processes through pipes, one process after the other, so a process whose output passed
+the 64 kB of a pipe stopped until its turn came. At fast_hot the p1db states print 98 to 131 kB
+of model warnings. Fix: every ngspice process writes straight to its log file, p1db runs its
+four states at once over one sweep of 5 levels 2 dB apart (-19 to -11 dBm, 3.4 ns of tone), and
+the function bench reads its wake-up at 50, 80 and 490 ns. The window at 30 ns that it drops could not change
+the verdict of either wake-up row (at most 200 ns, and the stretch row at most 50 ns).
 
 **Gear damped the tone.** At the steps that gear integration takes by default the 28 GHz tone
 needs about 80 points a period, and with reltol 1e-3 it took 32 points and lost 1 dB. Fix: the
