@@ -25,27 +25,26 @@ each state sits on its 11.25 degree step and the gain holds within 1 dB across t
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit 093aa20 of 2026-12-20 (8 cores). Later commits changed
-only how the p1db and function benches schedule their runs. Every figure comes from the schematic: the
-core is not drawn yet, so rows that the specification sets on the extracted core are held to the
-schematic for now. The rows not measured stand in `signoff/pending`, with their reasons. The
-verdict of that run was SIGNOFF OPEN.
+clean-clone run of `.ci/run` on commit 9bed4ad of 2026-12-21 (8 cores, 21 minutes in all). Every
+figure comes from the schematic: the core is not drawn yet, so rows that the specification sets on
+the extracted core are held to the schematic for now. The rows not measured stand in
+`signoff/pending`, with their reasons. The verdict of that run was SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RMS phase error over 32 states after trim, extracted core | at most 3 | 2.3049 | deg | slow_cold | 0.43928 | 2.3049 | met on the schematic |
-| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 |  | deg |  |  |  | not measured |
+| RMS phase error over 32 states after trim, extracted core | at most 3 | 2.3049 | deg | slow_cold | 0.43646 | 2.3049 | met on the schematic |
+| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.71696 | deg | tt sample 4 | 0.6188 | 0.71696 | met on the schematic |
 | Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.75468 | dB | slow_cold | 0.71078 | 0.75468 | met on the schematic |
-| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 |  | dB |  |  |  | not measured |
+| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74574 | dB | tt sample 3 | 0.71656 | 0.74574 | met on the schematic |
 | S21 in every state, extracted core | at least 3 | 5.4804 | dB | slow_cold | 5.4804 | 15.461 | met on the schematic |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -1.2564 | dBm | slow_cold | -1.2564 | 0.55385 | met on the schematic |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -1.549 | dBm | slow_cold | -1.549 | 0.78748 | met on the schematic |
 | Enable to output within 1 dB and 3 degrees of final | at most 200 | 80 | ns | fast_hot | 50 | 80 | met on the schematic |
 | Enabled supply current | at most 15 | 8.8953 | mA | tt | 8.8953 | 8.8953 | met on the schematic |
 | Power-down supply current | at most 10 | 2.5361 | uA | fast_hot | 2.5361 | 2.5361 | met on the schematic |
 | Wake-up within 50 ns | at most 50 | 80 | ns | fast_hot | 50 | 80 | missed on the schematic (stretch) |
 | S11 in every state after extraction | at most -10 | -13.354 | dB | slow_cold | -14.029 | -13.354 | met on the schematic (stretch) |
 | RMS phase error with the nominal table, before trim | no limit | 45.044 | deg | tt | 45.044 | 63.099 | measured on the schematic (stretch) |
-| Gain spread with the nominal table, before trim | no limit | 4.0802 | dB | tt | 1.3314 | 4.795 | measured on the schematic (stretch) |
+| Gain spread with the nominal table, before trim | no limit | 4.0803 | dB | tt | 1.3314 | 4.7958 | measured on the schematic (stretch) |
 | Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic |

@@ -2,8 +2,9 @@
 
 Each entry is a design failure met while building the element: what failed, its cause, and
 its fix. Every figure comes from a schematic simulation at the corner named. Figures of the
-element's benches come from the sign-off runs of 2026-12-20; the others come from the block
-decks run while designing on that day, which are not part of the project.
+element's benches come from the sign-off runs of 2026-12-20 and 2026-12-21, and from design runs
+of the bench drivers outside sign-off on those days, each named where it is quoted; the others
+come from the block decks run while designing, which are not part of the project.
 
 ## 1 Reflective load
 
@@ -107,6 +108,12 @@ lossless there. Fix: a 1.6 kohm shunt at the output (0.1 dB at 28 GHz).
 **Peak Vce reached 2.07 V at fast_hot with a 110 ohm load line.** The low-impedance base feed
 lets Ic2 rise to 10 mA under drive, so the swing is limited by saturation. Fix: a load line
 of about 45 ohm.
+
+**Peak Vce at P1dB still above 1.8 V at fast_hot (open).** Read at the input power of 1 dB
+compression, a collector peaks at 1.825 V at fast_hot in the state (0, 0), 25 mV above the
+1.8 V that the review sets for the load line, while the base currents stay positive (2.3 uA or
+more). No row of the specification holds it (clean-clone run of commit 9bed4ad). The load line
+is unchanged in this cut.
 
 **Base feeds were over 300 ohm.** An rppd of w=1u, l=1u is 327 ohm, and the series base
 resistor adds to it. Fix: shorter feeds, 274 and 280 ohm to the bases at wcs.
