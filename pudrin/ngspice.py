@@ -73,8 +73,13 @@ class Session:
             for name, body, parents in decks:
                 deck = self.write(name, body, parents)
                 log = deck.with_suffix(".log").open("w")
-                started.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
-                                                            stdout=log, stderr=subprocess.STDOUT)))
+                try:
+                    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                               stdout=log, stderr=subprocess.STDOUT)
+                except OSError:
+                    log.close()
+                    raise
+                started.append((deck, log, process))
             texts = []
             for deck, log, process in started:
                 try:

@@ -55,7 +55,8 @@ and stays, since it costs nothing in settling.
 C2 code, 128 AC runs of 256 loads took about 4 minutes alone and up to 12 minutes with the other
 sign-off runs beside it, and the element run at fast_hot passed its 15 minutes (clean-clone run
 of commit 962b751). Cause: without a `.save` list every run kept all node voltages, and writing
-256 probes out of them cost about 1.2 s a run, twice the analysis. Fix: a single pair of loads
+256 probes out of them cost about 1.2 s a run, twice the analysis (design decks of 2026-12-20,
+tt). Fix: a single pair of loads
 stepped through all 16384 code pairs, each an S-parameter run of both ports at once; the grid
 takes about a minute and the element bench about 3.5 minutes at tt (design runs of 2026-12-20).
 
@@ -159,7 +160,7 @@ short of 1 dB, or compressed by 1 dB at their first level, is swept again above 
 at fast_hot was stopped after 15 minutes, and the function runs took 14.0 to 14.8 minutes, with
 eight runs and their second ngspice processes sharing 8 cores. Cause: both DACs take about 96 %
 of the device evaluation of a whole-element transient (37 s against 1.6 s for 1 ns of tone with
-ideal taps, tt), so every time point costs about 10 ms, and p1db swept two states one after the
+ideal taps, tt, design decks of 2026-12-20), so every time point costs about 10 ms, and p1db swept two states one after the
 other in each of its two processes, the first over 11 levels. Worse, the runner read the output
 of its processes through pipes, one process after the other, so a process whose output passed
 the 64 kB of a pipe stopped until its turn came. At fast_hot the p1db states print 98 to 131 kB
@@ -167,6 +168,20 @@ of model warnings. Fix: every ngspice process writes straight to its log file, p
 four states at once over one sweep of 5 levels 2 dB apart (-19 to -11 dBm, 3.4 ns of tone), and
 the function bench reads its wake-up at 50, 80 and 490 ns. The window at 30 ns that it drops could not change
 the verdict of either wake-up row (at most 200 ns, and the stretch row at most 50 ns).
+
+**The swing was read past P1dB.** The p1db bench read peak Vce and the least base current over
+the first level compressed by 1 dB or more, so the figure moved with the step of the sweep: at
+fast_hot it gave 1.87 V with steps of 1.5 dB (clean-clone run of commit 093aa20), and with steps
+of 2 dB 1.94 V in the state (32, 96) and -0.57 uA of base current in the state (96, 32), both at
+-15 dBm in, 1.6 to 1.75 dB past P1dB (design run of 2026-12-20). Cause: the review's 1.8 V holds
+the collector at P1dB, and no level falls on P1dB. Fix: both are read at every level and
+interpolated to the input power of 1 dB compression: 1.825 V and 2.3 uA at fast_hot
+(clean-clone run of commit 9bed4ad). Driven about 1.7 dB past P1dB, the collector still reaches
+1.94 V and a base current turns negative.
+
+**Wake-up read in windows.** The wake-up figure is the first window, at 50, 80 or 490 ns after
+enable, from which the output stays within 1 dB and 3 degrees of its value at 490 ns. It is an
+upper bound: a part that settles in 100 ns reads 490 ns and fails the 200 ns row.
 
 **Gear damped the tone.** At the steps that gear integration takes by default the 28 GHz tone
 needs about 80 points a period, and with reltol 1e-3 it took 32 points and lost 1 dB. Fix: the
