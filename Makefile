@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings test pytest signoff pending clean
+.PHONY: venv run nominal crossings gds test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -29,6 +29,16 @@ nominal: venv
 # shortest benches at the crossing corners, outside CI, into doc/crossings.md
 crossings: venv
 	$(PYTHON) -m pudrin.crossings --commit $(COMMIT)
+
+# drawn leaves, from their klayout.db scripts
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS      := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 
 # unit tests, the whole sign-off, then the open items
 test: venv
