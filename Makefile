@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings gds test pytest signoff pending clean
+.PHONY: venv run nominal crossings gds extract test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -40,15 +40,25 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 
+# pi_core as signed off: Magic's extraction with each varactor unit's fingers merged
+extract: gds venv
+	signoff extract signoff/pi_core.toml pi_core
+	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
+
 # unit tests, the whole sign-off, then the open items
-test: venv
+test: venv extract
 	$(MAKE) --no-print-directory pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, the drawn leaves first; all are run before the verdict
+CONFIGS := signoff/pi_core.toml signoff/drv_core.toml signoff/pudrin.toml
+
 signoff:
-	signoff run signoff/pudrin.toml
+	@test "$(sort $(CONFIGS))" = "$(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))" || \
+	  { echo "CONFIGS does not list every configuration in signoff/" >&2; exit 1; }
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
