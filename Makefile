@@ -42,7 +42,7 @@ build/gds/%.gds: layout/%.py
 
 # pi_core as signed off: Magic's extraction with each varactor unit's fingers merged
 extract: gds venv
-	signoff extract signoff/pi_core.toml pi_core
+	signoff extract signoff/pi_core.toml pi_core -D merged=
 	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
 
 # unit tests, the whole sign-off, then the open items

@@ -9,7 +9,7 @@ varactor: one pi_core varactor unit in RF mode, C and Q at 28 GHz over the tap r
 vgate vm 0 dc {vdd/2}
 vtap  rf 0 dc 0 ac 1
 xunit rf vm rf 0 sg13_lv_nmos w=2u l=0.3u ng=2 rfmode=1 pre_layout=1
-+ as=0.58p ad=0.29p ps=3.16u pd=0.58u
++ as=0.535p ad=0.535p ps=4.07u pd=4.07u
 
 .control
 * results live in the constant plot, since every ac run opens a plot of its own

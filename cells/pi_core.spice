@@ -12,22 +12,23 @@
 * whole array one mismatch draw, which overstates its mismatch.
 *
 * Unit at 28 GHz over taps 0 to 0.46 vdd (benches/varactor.sp):
-*   tt        C 10.7 to 3.3 fF, Q 2.2 to 11.2
-*   slow_cold C  9.5 to 3.3 fF, Q 2.1 to 10.3
-*   fast_hot  C 11.4 to 3.3 fF, Q 2.2 to 12.0
+*   tt        C 10.8 to 3.4 fF, Q 2.2 to 8.6
+*   slow_cold C  9.6 to 3.4 fF, Q 2.1 to 8.0
+*   fast_hot  C 11.5 to 3.5 fF, Q 2.1 to 9.4
 * L 0.2u keeps Q above 3.0 but leaves a ratio of 2.2 at slow_cold, too little
 * for 360 degrees with the wire loads. Wider fingers or more of them lower Q.
-* Junction areas are those of one unit: two outer source strips and one
-* shared drain strip, 0.29u long.
+* Junction areas and perimeters are those that the kit's LVS writes for the
+* drawn unit. The perimeters include the gate edges, as the model's own
+* defaults count them.
 .subckt pi_core p q l t1 t2 vmid vss
 
 * C1 varactor, 18 units (59 to 194 fF at tt)
 xc1 p vmid p vss sg13_lv_nmos w=2u l=0.3u ng=2 m=18 rfmode=1 pre_layout=1
-+ as=0.58p ad=0.29p ps=3.16u pd=0.58u
++ as=0.535p ad=0.535p ps=4.07u pd=4.07u
 
 * C2 varactor, 18 units (59 to 194 fF at tt)
 xc2 q vmid q vss sg13_lv_nmos w=2u l=0.3u ng=2 m=18 rfmode=1 pre_layout=1
-+ as=0.58p ad=0.29p ps=3.16u pd=0.58u
++ as=0.535p ad=0.535p ps=4.07u pd=4.07u
 
 * tap feeds, 2 kohm
 * Shunt Q of each feed at 28 GHz (tt, with the estimated wire loads) is 24 at

@@ -59,8 +59,23 @@ def spiceinit():
     return "\n".join(init) + "\n"
 
 
+def leaf_netlist(leaf, config=CONFIG):
+    """The netlist that sign-off simulates for a leaf: its own extraction, Magic's, or the schematic."""
+    cells = {cell["name"]: cell for cell in tomllib.loads(Path(config).read_text()).get("cell", [])}
+    cell = cells.get(leaf, {})
+    if cell.get("extracted"):
+        path = ROOT / cell["extracted"]
+    elif cell.get("layout"):
+        path = ROOT / "build" / "extracted" / f"{leaf}.spice"
+    else:
+        return ROOT / "cells" / f"{leaf}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{leaf} is drawn but {path} is missing: run make extract")
+    return path
+
+
 def leaf_cells(leaves=LEAVES):
-    return "\n".join((ROOT / f"cells/{leaf}.spice").read_text() for leaf in leaves)
+    return "\n".join(leaf_netlist(leaf).read_text() for leaf in leaves)
 
 
 def local_session(folder, corner="tt", seed=None, leaves=LEAVES):
