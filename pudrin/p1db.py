@@ -97,19 +97,25 @@ def amplitude_pwl(levels, dwell_scale=1):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def deck(c1, c2, name, levels, dwell_scale=1):
+def tone(name, levels, probes, dwell_scale=1):
+    """Deck lines of the stepped tone from 50 ohm into rfin, 50 ohm on rfout, and the run writing name.txt."""
     stop = (FIRST + DWELL * len(levels)) * dwell_scale
-    return "\n".join([
-        f".param c1code={c1} c2code={c2}",
-        "vdd vdd 0 {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
+    return [
         f"vamp amp 0 pwl({amplitude_pwl(levels, dwell_scale)})",
         f"bsrc src 0 v = v(amp) * sin(2 * 3.141592653589793 * {FREQ} * time)",
         "rsrc src rfin 50", "rload rfout 0 50",
-        f".save {PROBES}",
+        f".save {probes}",
         # gear damps the tone at the steps that it takes here; trapezoidal holds the amplitude
         ".options method=trap",
         f".tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
-        ".control", "run", "set wr_singlescale", f"wrdata {name}.txt {PROBES}", ".endc"])
+        ".control", "run", "set wr_singlescale", f"wrdata {name}.txt {probes}", ".endc"]
+
+
+def deck(c1, c2, name, levels, dwell_scale=1):
+    return "\n".join([
+        f".param c1code={c1} c2code={c2}",
+        "vdd vdd 0 {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
+        *tone(name, levels, PROBES, dwell_scale)])
 
 
 class NotCompressed(measure.MeasureError):
@@ -120,11 +126,11 @@ class CompressedAtFirst(measure.MeasureError):
     pass
 
 
-def state_figures(rows, levels, dwell_scale=1):
+def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
     """Gain at every level, P1dB, and the peak Vce and least base current at P1dB.
 
-    The swing and the base current are read over every level's window and interpolated to the
-    input power of 1 dB compression.
+    The first `small` levels give the small-signal gain. The swing and the base current are read
+    over every level's window and interpolated to the input power of 1 dB compression.
     """
     time = rows[:, 0]
     starts, stops = windows(levels, dwell_scale)
@@ -139,7 +145,6 @@ def state_figures(rows, levels, dwell_scale=1):
         # averaged over whole cycles, since the instantaneous base current is mostly capacitive
         base.append(min(measure.window_mean(time, rows[:, column], FREQ, start, stop) for column in (5, 6)))
     pin, gain = np.array(pin), np.array(gain)
-    small = len(SMALL_DBM)
     if np.mean(gain[:small]) - gain[-1] < 1.0:
         raise NotCompressed(f"not compressed by 1 dB at {pin[-1]:.1f} dBm in")
     if np.mean(gain[:small]) - gain[small] >= 1.0:
