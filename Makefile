@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings gds extract test pytest signoff pending clean
+.PHONY: venv run nominal crossings gds extract plots test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -40,9 +40,14 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 
+# pictures of the drawn leaves in doc/, from the GDS just built
+plots: gds
+	$(PYTHON_EXE) doc/plot_layout.py pi_core drv_core
+
 # pi_core as signed off: Magic's extraction with each varactor unit's fingers merged
 extract: gds venv
 	signoff extract signoff/pi_core.toml pi_core -D merged=
+	signoff extract signoff/drv_core.toml drv_core
 	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
 
 # unit tests, the whole sign-off, then the open items
