@@ -141,9 +141,13 @@ form as section 1.
        the model's fringe on top of the extracted wiring.
      - serious
      - The extracted netlist merges each drawn unit's fingers back into one instance
-       with ``rfmode=1`` and ``pre_layout=0``.
-     - Open until the core is drawn: a test on the instance count and on one unit's C
-       and Q at 28 GHz against the schematic's unit
+       with ``rfmode=1`` and ``pre_layout=0`` (``make extract``). The 18 units of an
+       array are alike and in parallel, so they are written as one instance with m=18,
+       as the schematic holds them.
+     - ``tests/test_pi_core_extracted.py`` (one instance a varactor, 18 units, RF mode;
+       one unit with its share of the strips' coupling to the gates within 10 % in C and
+       20 % in Q of the schematic's unit at 28 GHz), and the LVS of the merged netlist in
+       ``signoff run signoff/pi_core.toml``
    * - D3
      - A load sized for Q 2 to 7 reaches a floor of about -9.3 dB at tt, but 20 fF of
        wiring at ``p`` and ``q`` drops it to about -14.5 dB, and ``q`` was internal to
@@ -152,18 +156,21 @@ form as section 1.
      - ``q`` is a port of ``pi_core``. ``pi_load`` carries the floorplan's estimated wire
        loads on ``p``, ``q``, ``l``, the taps and vmid, and the load is sized through the
        element's own four-port so that its floor holds within 1 dB at half and at twice
-       that estimate. At slow_cold it still falls 1.43 dB at twice the estimate, which
-       stays open after three sizings.
-     - ``element`` at every corner with the estimated loads, and the runs at half and
-       twice the estimate in ``doc/design-notes.md``
+       that estimate. At slow_cold it still fell 1.43 dB at twice the estimate after
+       three sizings. The drawn core now replaces the estimate: the extraction holds
+       27.6 fF on ``q`` and 8.7 fF on ``l``, and the element's floor at slow_cold is
+       4.07 dB against the 3 dB of S21.
+     - ``element`` at every corner on the extracted core, and the runs at half and twice
+       the estimate in ``doc/design-notes.md``
    * - D4
      - ``function`` took 12.1 minutes at ``fast_hot``. Extracted loads with one device a
        finger would add 17 to 69 % to each time point and pass the 15 minutes of a run.
      - serious
-     - Units are merged as in D2, one tone window is timed with the extracted core before
-       the budget is set, and ``function`` is split into as many parallel runs as keep
-       each under 15 minutes.
-     - Open until the core is drawn; ``doc/run-times.md`` from the clean-clone run
+     - Units are merged as in D2, so the extracted core adds capacitors but no device
+       instance. The runs of ``function`` were timed on the extracted core, and its
+       step run is split in two, so the bench runs four ngspice processes at once, each
+       under 15 minutes.
+     - ``doc/run-times.md`` from the clean-clone run
    * - D5
      - signoff supplies ``bias`` and drops a deck's own copy, and the VBE/R loop runs
        through inner nodes, so a Tian probe in a renamed copy would not see a halved

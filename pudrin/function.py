@@ -13,9 +13,10 @@ from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
 # Wake-up runs load two entries, change the state twice while disabled, then enable at the first.
-# The step run is enabled from the start and steps through every state.
+# Step runs are enabled from the start and step through half the states each, so that no run
+# of the bench is much longer than a wake-up run.
 WAKE_RUNS = [(0, 16), (16, 0)]
-STEP_RUNS = [STATES]
+STEP_RUNS = [STATES[:4], STATES[4:]]
 DWELL = 200e-9
 ENABLE_AFTER = 100e-9
 # en of a step run rises once the supply is up, well before the scan

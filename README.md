@@ -4,7 +4,7 @@ Pudrin is a 28 GHz phase-and-gain element for the transmit side of a 5G phased-a
 SG13G2. A reflection-type phase shifter (a lumped quadrature hybrid and two Pi reflective loads of
 sg13_lv MOS varactors and cap_cmim) covers 360 degrees in 32 states, and a two-stage npn13G2 driver
 follows it. The varactors are arrays of the kit's rfnmos units, simulated in the kit's RF mode
-(rfmode=1), whose channel and substrate loss hold their Q at 28 GHz to 2 to 12. Two 7-bit rppd string DACs set the varactors, a constant-gm bias with power-down feeds the
+(rfmode=1), whose channel and substrate loss hold their Q at 28 GHz to 2 to 9. Two 7-bit rppd string DACs set the varactors, a constant-gm bias with power-down feeds the
 driver, and a SystemVerilog table loaded by scan maps the 5-bit phase word to the two codes. Every
 part is trimmed: a Python procedure picks the 32 code pairs from a simulated 128 x 128 grid, so that
 each state sits on its 11.25 degree step and the gain holds within 1 dB across the states.
@@ -76,9 +76,11 @@ and `doc/crossings.md`.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
-Verilog 13 and Python 3.11. `signoff run signoff/pudrin.toml` judges every row of the specification.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending`, the verdict is SIGNOFF OPEN.
+Verilog 13, KLayout with its Python module and Python 3.11. There are three configurations:
+`signoff/pudrin.toml` judges every row of the element, and `signoff/pi_core.toml` and
+`signoff/drv_core.toml` judge the two drawn leaves alone (DRC, LVS, extraction and one row each).
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While rows
+stand in `signoff/pending`, the verdict of the element is SIGNOFF OPEN.
 
 ## Set-up and use
 
@@ -87,7 +89,7 @@ Two commands do all set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make run` | The element at typical: tap sweep, the 128 x 128 load grid, the trim, and the 32 states printed and written as Touchstone files in `build/run/tt/`, with one progress line a step |
-| `make test` | pytest, then `signoff run signoff/pudrin.toml` whole, then the list of open items |
+| `make test` | Draws both leaves (`make gds`) and extracts them (`make extract`), runs pytest, then `signoff run` whole on the three configurations, then prints the list of open items |
 
 `.ci/run` installs what the project uses (a Python venv from `requirements.txt`) and calls `make test`.
 Two more targets are run by hand, outside CI, and their results are committed.
@@ -96,15 +98,17 @@ Two more targets are run by hand, outside CI, and their results are committed.
 |---|---|
 | `make nominal COMMIT=<hash>` | Runs the element at typical and writes `pudrin/nominal_table.csv`, the nominal code table that the figures before trim, `function` and `p1db` use |
 | `make crossings COMMIT=<hash>` | Runs the shortest bench of every block at the crossings of the specification's ranges and writes `doc/crossings.md` |
+| `make plots` | Draws both leaves and writes their pictures `doc/pi_core.png` and `doc/drv_core.png` |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: the leaves `pi_core`, `drv_core`, `dac7`, `bias`, `vmid`, the parents `pi_load`, `rtps`, `driver`, `pudrin`, and the lumped `ind_q15` and `hybrid` |
+| `layout/` | One klayout.db script a drawn leaf, `pi_core.py` and `drv_core.py`, run by `make gds` into `build/gds/` |
 | `rtl/` | `pudrin_ctrl.sv`, the phase table and its scan loader |
 | `benches/` | Plain ngspice decks `varactor`, `idd`, `startup`, `stability`, and the element netlist with its code sources |
-| `pudrin/` | Trim, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, and the command benches `element`, `function`, `p1db`, `bias_loop` |
-| `signoff/` | The configuration, the locked limits and the open items |
-| `tests/` | pytest tests of the trim, the measurements, the tap reads, the sizing, the scan stimulus, the probe splice and the crossings, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design notes, the review table, the crossings and the run times |
+| `pudrin/` | Trim, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, and the command benches `element`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db` |
+| `signoff/` | The three configurations, their locked limits and the open items |
+| `tests/` | pytest tests of the trim, the measurements, the tap reads, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge, the extracted pi_core's unit and the driver's compression bench, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design notes, the review table, the crossings, the run times, the pictures of the drawn leaves and their script |

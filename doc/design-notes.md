@@ -314,3 +314,55 @@ eight stepped entries and keeps scan_out digital.
 
 **A PWL time written with six digits repeated points.** Gate times near 2.265 us written with
 six significant digits fell on one another, and the run stalled. Fix: twelve digits.
+
+## 5 Drawn core
+
+Figures in this section name their runs. "Extracted" means both drawn leaves as signed off: pi_core
+on its merged extraction (`make extract`) and drv_core as Magic extracts it, with the DACs, vmid and
+the bias on their schematics.
+
+**The schematic's junction perimeters left out the gate edges.** The varactor unit carried
+as=0.58p, ad=0.29p, ps=3.16u and pd=0.58u, the areas of its strips and their perimeters without
+the gate edges, as the PCell's own calculation gives them. The kit's model counts the gate edges
+in the perimeters (its own defaults for two fingers of 1u give ps=5.36u and pd=2.76u), and the
+kit's KLayout LVS writes AS=AD=0.535p and PS=PD=4.07u for the drawn unit. Cause: two conventions
+in one kit, and the wrong one taken. The schematic flattered the unit's Q at Cmin: 11.2 against
+8.6 at tt (`benches/varactor.sp` by `signoff sim`, 2026-12-21). Fix: the schematic takes the
+values of the kit's LVS. The element's S21 floor at slow_cold fell from 7.45 dB to 7.03 dB on the
+schematic (design run of the element with `signoff sim --schematic`, 2026-12-21).
+
+**Estimated wire loads were counted twice.** The first run of the RTPS alone on the extracted
+pi_core reached a trimmed floor of -19.4 dB at tt, against -15.8 dB once fixed. Cause: pi_load
+still carried the estimated loads of the floorplan on p, q, l, the taps and vmid, which the
+extraction now holds. Fix: pi_load carries only L1.
+
+**The output port of the RTPS bench pulled the C1 nodes to ground.** The first RTPS bench
+differed from its own composition by 12.7 dB and 167 degrees, at every code pair but those with
+C1 at code 0 (schematic, tt). Cause: the lumped hybrid passes DC from its ports to the loads, so
+the 50 ohm port on the output held the p nodes near 0 V against their 2 kohm feeds. In the element
+the driver's input capacitor blocks it. Fix: the output port sits behind a 100 pF block, as a bias
+tee's would, in both the four-port and the whole-RTPS decks. Composition and simulation then
+agree within 1e-5 dB.
+
+**Magic's junctions are larger than the drawn diffusion.** For each unit Magic writes a drain side of
+0.535p and 4.07u, as the kit's LVS does, and a source side of 0.771p and 7.24u, where the kit's
+LVS writes 0.535p and 4.07u. The drawn diffusion of a unit is 1.07p with 8.14u of perimeter,
+which Magic overstates by 22 % and 39 %. The netlist signed off keeps Magic's figures, so it is
+pessimistic: one extracted unit with its share of the strips' coupling to the gates reads Q 7.5
+at Cmin at tt, against 8.6 for the schematic's unit (`tests/test_pi_core_extracted.py`). Together
+with q at 27.6 fF (the floorplan estimated 6 fF plus the model's fringe, now extracted as the
+strips' coupling to the gates) and l at 8.7 fF against 5 fF, the drawn core lowers the element's
+S21 floor from 12.26 to 10.30 dB at tt and from 7.03 to 4.07 dB at slow_cold (design runs of
+commit 3f71254 by `signoff sim`, extracted). No row is missed, and the margin of S21 at slow_cold
+is 1.07 dB.
+
+**The via stacks of the feeds broke the minimum metal area.** The first pi_core failed DRC with
+four errors each of M2.d, M3.d and M4.d at the feed terminals. Cause: a Metal1 to TopMetal1 stack of
+two cuts draws 0.70 x 0.20 um pads, 0.14 um2 against 0.144 um2. Fix: stacks three cuts wide.
+
+**The driver's compression point reads low at the default dwell.** The driver bench read OP1dB
+0.07 dBm at tt with the element's dwell of 0.4 ns a level, and 0.33, 0.70 and 1.17 dBm with four,
+eight and 32 times that dwell (schematic, `pudrin.driver_p1db --local --dwell-scale`). Cause: the
+HBT model's self-heating settles in about 5 ns, so a short level reads a cooler, more compressed
+transistor. Not changed: the short dwell errs on the safe side by up to about 1 dB, and the bench
+says so.
