@@ -2,6 +2,7 @@
 # test_element.py  Tap reads and the split of the element at its loads
 # ============================================================================
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -140,9 +141,11 @@ def test_grid_wire_loads_mirror_the_element():
         assert re.search(rf"(?im)^x\w+\s+{net}\s+0\s+cparasitic\s+c={element.NET_WIRE}\s*$", deck)
 
 
-def test_load_carries_its_wire_loads():
-    loads = wire_loads((element.ROOT / "cells/pi_load.spice").read_text(), "pi_load")
-    assert {"p", "q", "l", "t1", "t2", "vmid"} <= set(loads)
+def test_drawn_core_brings_its_own_wire_loads():
+    """pi_core is drawn, so its extraction holds the wiring and pi_load adds no estimate on top."""
+    cells = {cell["name"]: cell for cell in tomllib.loads((element.ROOT / "signoff/pudrin.toml").read_text())["cell"]}
+    assert cells["pi_core"]["layout"] and cells["pi_core"]["extracted"]
+    assert wire_loads((element.ROOT / "cells/pi_load.spice").read_text(), "pi_load") == {}
     core = (element.ROOT / "cells/pi_core.spice").read_text()
     assert "cparasitic" not in core.lower()
     assert re.search(r"(?im)^\.subckt\s+pi_core\s+p\s+q\s+l\s+t1\s+t2\s+vmid\s+vss\s*$", core)
