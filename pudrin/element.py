@@ -306,6 +306,19 @@ def write_touchstone(folder, s11, s21):
 # Bench
 # ---------------------------------------------------------------------------
 
+def report_states(report, pairs, s21):
+    for k, ((c1, c2), value) in enumerate(zip(pairs, s21)):
+        report(f"state {k:2d}: c1 {c1:3d} c2 {c2:3d}  |S21| {measure.db20(value):6.2f} dB  "
+               f"phase {np.degrees(np.angle(value)):7.2f} deg")
+
+
+def check_composition(error_db, error_deg):
+    """The composed S21 must hold to the simulated one at every pair checked."""
+    if np.max(error_db) > COMPOSE_DB or np.max(error_deg) > COMPOSE_DEG:
+        raise SimulationError(f"composition and simulation differ by {np.max(error_db):.3f} dB and "
+                              f"{np.max(error_deg):.3f} deg (limits {COMPOSE_DB} dB, {COMPOSE_DEG} deg)")
+
+
 def progress(step):
     print(f"element: {step}", flush=True)
 
@@ -355,12 +368,8 @@ def run(session, report=print, step=progress):
     }
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")
-    for k, ((c1, c2), value) in enumerate(zip(chosen, trimmed)):
-        report(f"state {k:2d}: c1 {c1:3d} c2 {c2:3d}  |S21| {measure.db20(value):6.2f} dB  "
-               f"phase {np.degrees(np.angle(value)):7.2f} deg")
-    if error_db.max() > COMPOSE_DB or error_deg.max() > COMPOSE_DEG:
-        raise SimulationError(f"composition and simulation differ by {error_db.max():.3f} dB and "
-                              f"{error_deg.max():.3f} deg (limits {COMPOSE_DB} dB, {COMPOSE_DEG} deg)")
+    report_states(report, chosen, trimmed)
+    check_composition(error_db, error_deg)
     return figures
 
 

@@ -102,12 +102,8 @@ def run(session, report=print):
     }
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")
-    for k, ((c1, c2), value) in enumerate(zip(chosen, trimmed)):
-        report(f"state {k:2d}: c1 {c1:3d} c2 {c2:3d}  |S21| {measure.db20(value):6.2f} dB  "
-               f"phase {np.degrees(np.angle(value)):7.2f} deg")
-    if error_db.max() > element.COMPOSE_DB or error_deg.max() > element.COMPOSE_DEG:
-        raise SimulationError(f"composition and simulation differ by {error_db.max():.3f} dB and "
-                              f"{error_deg.max():.3f} deg")
+    element.report_states(report, chosen, trimmed)
+    element.check_composition(error_db, error_deg)
     return figures
 
 
