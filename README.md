@@ -26,52 +26,63 @@ each state sits on its 11.25 degree step and the gain holds within 1 dB across t
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit 9a08712 of 2026-12-21 (8 cores, 23 minutes in all). Every
-figure comes from the schematic, with the varactors in the kit's RF mode and the estimated wire
-loads of the core in place: the core is not drawn yet, so rows that the specification sets on
-the extracted core are held to the schematic for now. The rows not measured stand in
-`signoff/pending`, with their reasons. The verdict of that run was SIGNOFF OPEN.
+clean-clone run of `.ci/run` on commit c0a38f8 of 2026-12-21 (8 cores, 26 minutes in all, the
+three configurations one after the other). Every figure of the element comes from the extracted
+core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
+and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
+those three leaves are not drawn; the last column says which view of the core each figure
+comes from. The rows not measured stand in `signoff/pending`, with their
+reasons. The verdict of that run was SIGNOFF OPEN.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.87229 | deg | slow_cold | 0.54907 | 0.87229 | met on the schematic |
-| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.56053 | deg | tt sample 2 | 0.43853 | 0.56053 | met on the schematic |
-| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74136 | dB | fast_hot | 0.71729 | 0.74136 | met on the schematic |
-| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.72752 | dB | tt sample 2 | 0.69206 | 0.72752 | met on the schematic |
-| S21 in every state, extracted core | at least 3 | 7.4465 | dB | slow_cold | 7.4465 | 15.694 | met on the schematic |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -2.7814 | dBm | slow_cold | -2.7814 | 0.93901 | met on the schematic |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 | 80 | ns | slow_cold | 60 | 80 | met on the schematic |
-| Enabled supply current | at most 15 | 10.232 | mA | tt | 10.232 | 10.232 | met on the schematic |
-| Power-down supply current | at most 10 | 2.5647 | uA | fast_hot | 2.5647 | 2.5647 | met on the schematic |
-| Wake-up within 50 ns | at most 50 | 80 | ns | slow_cold | 60 | 80 | missed on the schematic (stretch) |
-| S11 in every state after extraction | at most -10 | -13.996 | dB | slow_cold | -15.378 | -13.996 | met on the schematic (stretch) |
-| RMS phase error with the nominal table, before trim | no limit | 0.54922 | deg | tt | 0.54922 | 72.128 | measured on the schematic (stretch) |
-| Gain spread with the nominal table, before trim | no limit | 0.73944 | dB | tt | 0.73944 | 5.4008 | measured on the schematic (stretch) |
-| Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic |
-| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 67.039 | deg | fast_hot | 67.039 | 87.8 | met on the schematic |
-| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8002 | mA | slow_cold | 1.8002 | 4.5186 | met on the schematic |
-| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.1264 | mA | slow_cold | 4.1264 | 4.9036 | met on the schematic |
-| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 |  | dB |  |  |  | not measured |
-| Model against extracted transistors, largest phase difference over 32 states | at most 2 |  | deg |  |  |  | not measured |
-| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Output bits unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.98143 | deg | slow_cold | 0.43879 | 0.98143 | met on the schematic | extracted |
+| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.54264 | deg | tt sample 2 | 0.42262 | 0.54264 | met on the schematic | extracted |
+| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74906 | dB | fast_hot | 0.72958 | 0.74906 | met on the schematic | extracted |
+| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.73953 | dB | tt sample 2 | 0.72343 | 0.73953 | met on the schematic | extracted |
+| S21 in every state, extracted core | at least 3 | 4.0713 | dB | slow_cold | 4.0713 | 15.032 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -2.8118 | dBm | slow_cold | -2.8118 | 1.1221 | met on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 | 80 | ns | slow_cold | 60 | 80 | met on the schematic | extracted |
+| Enabled supply current | at most 15 | 10.232 | mA | tt | 10.232 | 10.232 | met on the schematic | extracted |
+| Power-down supply current | at most 10 | 2.5647 | uA | fast_hot | 2.5647 | 2.5647 | met on the schematic | extracted |
+| Wake-up within 50 ns | at most 50 | 80 | ns | slow_cold | 60 | 80 | missed on the schematic (stretch) | extracted |
+| S11 in every state after extraction | at most -10 | -14.417 | dB | slow_cold | -15.462 | -14.417 | met on the schematic (stretch) | extracted |
+| RMS phase error with the nominal table, before trim | no limit | 0.43873 | deg | tt | 0.43873 | 90.15 | measured on the schematic (stretch) | extracted |
+| Gain spread with the nominal table, before trim | no limit | 0.7331 | dB | tt | 0.7331 | 4.7098 | measured on the schematic (stretch) | extracted |
+| Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
+| Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
+| Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
+| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 67.039 | deg | fast_hot | 67.039 | 87.8 | met on the schematic | extracted |
+| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8002 | mA | slow_cold | 1.8002 | 4.5186 | met on the schematic | extracted |
+| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.1264 | mA | slow_cold | 4.1264 | 4.9036 | met on the schematic | extracted |
+| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 |  | dB |  |  |  | not measured | not simulated |
+| Model against extracted transistors, largest phase difference over 32 states | at most 2 |  | deg |  |  |  | not measured | not simulated |
+| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured | not simulated |
+| Output bits unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | not simulated |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | not simulated |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | not simulated |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured | not simulated |
+
+The two drawn leaves are judged alone in the same run, on their extracted netlists, and both
+ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault caught by LVS).
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| `pi_core` | RMS phase error of the RTPS alone after its own trim | at most 3 deg | 1.03 deg | slow_cold |
+| `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -1.79 dBm | slow_cold |
 
 The least S21 over the 32 trimmed states at each corner, from the same run, is given below.
 
 | Corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| S21 min (dB) | 12.26 | 7.45 | 15.69 |
+| S21 min (dB), extracted core | 10.30 | 4.07 | 15.03 |
+| S21 min (dB), schematic with estimated wire loads, clean-clone run of 9a08712 | 12.26 | 7.45 | 15.69 |
 
-The figures before trim use the nominal table, which is the trim of the typical schematic, so
-they read the trimmed figures at tt and show what the trim buys elsewhere: 67 and 72 degrees rms
-and 5.3 and 5.4 dB of spread at slow_cold and fast_hot. The 4x-dwell checks of the compression point, the crossings of the
-specification's ranges and the design runs behind each change are in `doc/design-notes.md`
-and `doc/crossings.md`.
+The nominal table is the trim of the typical element on the extracted core, so the figures
+before trim read the trimmed figures at tt and show what the trim buys elsewhere: 90 degrees rms
+and 4.7 dB of spread at the worst corner. The drawn core, the schematic runs it replaced and the
+design runs behind each change are in `doc/design-notes.md`. The crossings of the specification's
+ranges in `doc/crossings.md` were run on the schematic of commit cdd0a0e, before the core was drawn.
 
 ## Tools
 
