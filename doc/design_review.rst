@@ -167,10 +167,12 @@ form as section 1.
        finger would add 17 to 69 % to each time point and pass the 15 minutes of a run.
      - serious
      - Units are merged as in D2, so the extracted core adds capacitors but no device
-       instance. The runs of ``function`` were timed on the extracted core, and its
-       step run is split in two, so the bench runs four ngspice processes at once, each
-       under 15 minutes.
-     - ``doc/run-times.md`` from the clean-clone run
+       instance. The runs of ``function`` were timed on the extracted core before CI
+       (tt, commit 3f71254, beside two element runs): 6.3 and 6.5 minutes for the wake-up
+       runs and 7.1 minutes for the step run. The step run is split in two, so the bench
+       runs four ngspice processes at once, and the wake-up runs set its time.
+     - ``doc/run-times.md`` from the clean-clone run of c0a38f8: ``function`` took 12.0 to
+       13.0 minutes, the longest run of CI
    * - D5
      - signoff supplies ``bias`` and drops a deck's own copy, and the VBE/R loop runs
        through inner nodes, so a Tian probe in a renamed copy would not see a halved

@@ -366,3 +366,10 @@ eight and 32 times that dwell (schematic, `pudrin.driver_p1db --local --dwell-sc
 HBT model's self-heating settles in about 5 ns, so a short level reads a cooler, more compressed
 transistor. Not changed: the short dwell errs on the safe side by up to about 1 dB, and the bench
 says so.
+
+The four-times-dwell check of the element's compression point was run again on the extracted
+core (`pudrin.p1db --local --dwell-scale 4`, commit 7c4cdf1, with the nominal table of the
+extracted core). The figure agrees within 0.03 dB at slow_cold (-2.84 against -2.81 dBm) and
+0.18 dB at fast_hot (-0.12 against 0.06 dBm). Single states move more at fast_hot, by up to
+0.76 dB in the state (48, 36), where self-heating lifts their compression point, and peak Vce
+reads 1.835 V against 1.80 V.
