@@ -84,6 +84,19 @@ and 4.7 dB of spread at the worst corner. The drawn core, the schematic runs it 
 design runs behind each change are in `doc/design-notes.md`. The crossings of the specification's
 ranges in `doc/crossings.md` were run on the schematic of commit cdd0a0e, before the core was drawn.
 
+## Layout
+
+The core is drawn by two klayout.db scripts from the kit's PCells, and the GDS is built in CI.
+`pi_core` (90.0 x 70.7 um) holds C1 and C2 as two rows of 9 rfnmos units each, mirrored about
+their RF strap, the two 40 um RF-return MIMs above them, the tap returns below and Cs at the
+right edge, where L1 attaches. It is one cell that both loads instance, so the two loads
+match. `drv_core` (42.6 x 7.1 um) is one row QR1, Q1, Q2, QR2, each reference beside its
+amplifier device. The pictures below are written by `doc/plot_layout.py` from the GDS.
+
+![pi_core](doc/pi_core.png)
+
+![drv_core](doc/drv_core.png)
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
