@@ -22,11 +22,11 @@
 * defaults count them.
 .subckt pi_core p q l t1 t2 vmid vss
 
-* C1 varactor, 18 units (59 to 194 fF at tt)
+* C1 varactor, 18 units (62 to 195 fF at tt)
 xc1 p vmid p vss sg13_lv_nmos w=2u l=0.3u ng=2 m=18 rfmode=1 pre_layout=1
 + as=0.535p ad=0.535p ps=4.07u pd=4.07u
 
-* C2 varactor, 18 units (59 to 194 fF at tt)
+* C2 varactor, 18 units (62 to 195 fF at tt)
 xc2 q vmid q vss sg13_lv_nmos w=2u l=0.3u ng=2 m=18 rfmode=1 pre_layout=1
 + as=0.535p ad=0.535p ps=4.07u pd=4.07u
 
@@ -46,7 +46,7 @@ xd2 t2 vss cap_cmim w=18u l=18u
 * Cs, 0.82 pF, four times C2,max at fast_hot
 xcs q l cap_cmim w=23.4u l=23.4u
 
-* RF return, 4.8 pF in two MIMs, 11.7 times C1,max plus C2,max at fast_hot
+* RF return, 4.8 pF in two MIMs, 11.6 times C1,max plus C2,max at fast_hot
 xret1 vmid vss cap_cmim w=40u l=40u
 xret2 vmid vss cap_cmim w=40u l=40u
 .ends pi_core
