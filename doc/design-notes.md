@@ -352,9 +352,18 @@ pessimistic: one extracted unit with its share of the strips' coupling to the ga
 at Cmin at tt, against 8.6 for the schematic's unit (`tests/test_pi_core_extracted.py`). Together
 with q at 27.6 fF (the floorplan estimated 6 fF plus the model's fringe, now extracted as the
 strips' coupling to the gates) and l at 8.7 fF against 5 fF, the drawn core lowers the element's
-S21 floor from 12.26 to 10.30 dB at tt and from 7.03 to 4.07 dB at slow_cold (design runs of
-commit 3f71254 by `signoff sim`, extracted). No row is missed, and the margin of S21 at slow_cold
+S21 floor at slow_cold from 7.03 dB (schematic with the corrected junctions and the estimated
+wire loads, design run above) to 4.07 dB (extracted, design run of commit 3f71254 by
+`signoff sim`, and the clean-clone runs of c0a38f8 and eb5fa49). At tt the extracted floor is
+10.30 dB. The schematic was not run at tt with the corrected junctions; before the correction it
+read 12.26 dB (clean-clone run of 9a08712). No row is missed, and the margin of S21 at slow_cold
 is 1.07 dB.
+
+Merging the fingers moves less than the review's case of four-finger units suggested. Two fingers
+of one unit, as Magic writes them, read C 3.06 fF and Q 5.3 at Cmin at tt, against 2.71 fF and
+5.5 for the same unit merged (device lines alone, without the wiring, one-unit decks of
+2026-12-21). The merge is kept because the kit's LVS writes one instance a unit, and the finger
+lines carry up to 13 % more gate capacitance.
 
 **The via stacks of the feeds broke the minimum metal area.** The first pi_core failed DRC with
 four errors each of M2.d, M3.d and M4.d at the feed terminals. Cause: a Metal1 to TopMetal1 stack of
