@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings gds extract plots test pytest signoff pending clean
+.PHONY: venv run nominal crossings sweep gds extract plots test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -29,6 +29,11 @@ nominal: venv
 # shortest benches at the crossing corners, outside CI, into doc/crossings.md
 crossings: venv
 	$(PYTHON) -m pudrin.crossings --commit $(COMMIT)
+
+# the 32 states from 26 to 30 GHz on the model built at typical, into doc/sweep.md and doc/sweep.png
+sweep: venv extract
+	signoff sim signoff/pudrin.toml model --corner tt --samples 0 --out build/sweep
+	$(PYTHON) -m pudrin.sweep build/sweep/spec/model/tt --corner tt --commit $(COMMIT)
 
 # drawn leaves, from their klayout.db scripts
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
