@@ -26,15 +26,15 @@ module pudrin(rfin, rfout);
   electrical hin, cin_x, thru, cpl, iso, mpri, msec;
 
   // loads A (thru) and B (cpl) and their shared vmid node
-  electrical qa, la, l1a_x, ga_x, ja_x, gqa_x, jqa_x, csa_x;
-  electrical qb, lb, l1b_x, gb_x, jb_x, gqb_x, jqb_x, csb_x;
+  electrical qa, la, l1a_x, ja_x, jqa_x, csa_x;
+  electrical qb, lb, l1b_x, jb_x, jqb_x, csb_x;
   electrical vm, ret_x;
   electrical gnd;
   ground gnd;
 
   // driver states: input wave a1 through the poles, leaving wave a2 through the poles
-  electrical z1r_1, z1i_1, z1r_2, z1i_2, z1r_3, z1i_3, z1r_4, z1i_4, z1_5, z1_6;
-  electrical z2r_1, z2i_1, z2r_2, z2i_2, z2r_3, z2i_3, z2r_4, z2i_4, z2_5, z2_6;
+  electrical z1r_1, z1i_1, z1r_2, z1i_2, z1r_3, z1i_3, z1r_4, z1i_4, z1_5, z1_6, z1_7, z1_8;
+  electrical z2r_1, z2i_1, z2r_2, z2i_2, z2r_3, z2i_3, z2r_4, z2i_4, z2_5, z2_6, z2_7, z2_8;
 
   branch (hin, mpri) primary;
   branch (cpl, msec) secondary;
@@ -47,14 +47,15 @@ module pudrin(rfin, rfout);
   (* type="instance" *) parameter integer code2 = 0 from [0:127];
   parameter real    vlsb  = 4.31e-3 from (0:inf);
 
-  // varactor at taps 0 to 127: 17 points of the gate and junction branches, series R and C
+  // varactor at taps 0 to 127: 17 points of the gate branch (C with a parallel G) and of the
+  // junction branch (C with a series R)
   parameter real cgate_00 = 180f, cgate_01 = 180f, cgate_02 = 180f, cgate_03 = 180f, cgate_04 = 180f,
                  cgate_05 = 180f, cgate_06 = 180f, cgate_07 = 180f, cgate_08 = 180f, cgate_09 = 180f,
                  cgate_10 = 180f, cgate_11 = 180f, cgate_12 = 180f, cgate_13 = 180f, cgate_14 = 180f,
                  cgate_15 = 180f, cgate_16 = 180f;
-  parameter real rgate_00 = 0, rgate_01 = 0, rgate_02 = 0, rgate_03 = 0, rgate_04 = 0, rgate_05 = 0,
-                 rgate_06 = 0, rgate_07 = 0, rgate_08 = 0, rgate_09 = 0, rgate_10 = 0, rgate_11 = 0,
-                 rgate_12 = 0, rgate_13 = 0, rgate_14 = 0, rgate_15 = 0, rgate_16 = 0;
+  parameter real ggate_00 = 0, ggate_01 = 0, ggate_02 = 0, ggate_03 = 0, ggate_04 = 0, ggate_05 = 0,
+                 ggate_06 = 0, ggate_07 = 0, ggate_08 = 0, ggate_09 = 0, ggate_10 = 0, ggate_11 = 0,
+                 ggate_12 = 0, ggate_13 = 0, ggate_14 = 0, ggate_15 = 0, ggate_16 = 0;
   parameter real cjunc_00 = 50f, cjunc_01 = 50f, cjunc_02 = 50f, cjunc_03 = 50f, cjunc_04 = 50f,
                  cjunc_05 = 50f, cjunc_06 = 50f, cjunc_07 = 50f, cjunc_08 = 50f, cjunc_09 = 50f,
                  cjunc_10 = 50f, cjunc_11 = 50f, cjunc_12 = 50f, cjunc_13 = 50f, cjunc_14 = 50f,
@@ -76,6 +77,9 @@ module pudrin(rfin, rfout);
   parameter real cwire_vm = 30f;
   parameter real rvmid    = 300 from (0:inf);
 
+  // DC return of the nodes that only capacitors reach; 1 nS against the tens of mS at 28 GHz
+  parameter real rleak = 1G from (0:inf);
+
   // lumped inductors, Q at fq
   parameter real l1    = 500p from (0:inf);
   parameter real qind  = 15 from (0:inf);
@@ -96,14 +100,14 @@ module pudrin(rfin, rfout);
   parameter real z0 = 50 from (0:inf);
   parameter real pole1_re = -1, pole1_im = 0, pole2_re = -1, pole2_im = 0;
   parameter real pole3_re = -1, pole3_im = 0, pole4_re = -1, pole4_im = 0;
-  parameter real pole5 = -1, pole6 = -1;
+  parameter real pole5 = -1, pole6 = -1, pole7 = -1, pole8 = -1;
   parameter real s11_0 = 0, s21_0 = 0, s22_0 = 0;
   parameter real s11_1_re = 0, s11_1_im = 0, s11_2_re = 0, s11_2_im = 0;
-  parameter real s11_3_re = 0, s11_3_im = 0, s11_4_re = 0, s11_4_im = 0, s11_5 = 0, s11_6 = 0;
+  parameter real s11_3_re = 0, s11_3_im = 0, s11_4_re = 0, s11_4_im = 0, s11_5 = 0, s11_6 = 0, s11_7 = 0, s11_8 = 0;
   parameter real s21_1_re = 0, s21_1_im = 0, s21_2_re = 0, s21_2_im = 0;
-  parameter real s21_3_re = 0, s21_3_im = 0, s21_4_re = 0, s21_4_im = 0, s21_5 = 0, s21_6 = 0;
+  parameter real s21_3_re = 0, s21_3_im = 0, s21_4_re = 0, s21_4_im = 0, s21_5 = 0, s21_6 = 0, s21_7 = 0, s21_8 = 0;
   parameter real s22_1_re = 0, s22_1_im = 0, s22_2_re = 0, s22_2_im = 0;
-  parameter real s22_3_re = 0, s22_3_im = 0, s22_4_re = 0, s22_4_im = 0, s22_5 = 0, s22_6 = 0;
+  parameter real s22_3_re = 0, s22_3_im = 0, s22_4_re = 0, s22_4_im = 0, s22_5 = 0, s22_6 = 0, s22_7 = 0, s22_8 = 0;
 
   // leaving compression: the forward wave saturates at bsat
   parameter real bsat = 1 from (0:inf);
@@ -152,7 +156,7 @@ module pudrin(rfin, rfout);
   // ---------------------------------------------------------------------------
   // Equations
   // ---------------------------------------------------------------------------
-  real w0, x1, x2, cg1, rg1, cj1, rj1, cg2, rg2, cj2, rj2;
+  real w0, x1, x2, cg1, gg1, cj1, rj1, cg2, gg2, cj2, rj2;
   real a1, a2, reflected, forward, leaving;
 
   analog begin
@@ -164,9 +168,9 @@ module pudrin(rfin, rfout);
     cg1 = spline(x1, cgate_00, cgate_01, cgate_02, cgate_03, cgate_04, cgate_05,
                  cgate_06, cgate_07, cgate_08, cgate_09, cgate_10, cgate_11,
                  cgate_12, cgate_13, cgate_14, cgate_15, cgate_16);
-    rg1 = spline(x1, rgate_00, rgate_01, rgate_02, rgate_03, rgate_04, rgate_05,
-                 rgate_06, rgate_07, rgate_08, rgate_09, rgate_10, rgate_11,
-                 rgate_12, rgate_13, rgate_14, rgate_15, rgate_16);
+    gg1 = spline(x1, ggate_00, ggate_01, ggate_02, ggate_03, ggate_04, ggate_05,
+                 ggate_06, ggate_07, ggate_08, ggate_09, ggate_10, ggate_11,
+                 ggate_12, ggate_13, ggate_14, ggate_15, ggate_16);
     cj1 = spline(x1, cjunc_00, cjunc_01, cjunc_02, cjunc_03, cjunc_04, cjunc_05,
                  cjunc_06, cjunc_07, cjunc_08, cjunc_09, cjunc_10, cjunc_11,
                  cjunc_12, cjunc_13, cjunc_14, cjunc_15, cjunc_16);
@@ -176,15 +180,22 @@ module pudrin(rfin, rfout);
     cg2 = spline(x2, cgate_00, cgate_01, cgate_02, cgate_03, cgate_04, cgate_05,
                  cgate_06, cgate_07, cgate_08, cgate_09, cgate_10, cgate_11,
                  cgate_12, cgate_13, cgate_14, cgate_15, cgate_16);
-    rg2 = spline(x2, rgate_00, rgate_01, rgate_02, rgate_03, rgate_04, rgate_05,
-                 rgate_06, rgate_07, rgate_08, rgate_09, rgate_10, rgate_11,
-                 rgate_12, rgate_13, rgate_14, rgate_15, rgate_16);
+    gg2 = spline(x2, ggate_00, ggate_01, ggate_02, ggate_03, ggate_04, ggate_05,
+                 ggate_06, ggate_07, ggate_08, ggate_09, ggate_10, ggate_11,
+                 ggate_12, ggate_13, ggate_14, ggate_15, ggate_16);
     cj2 = spline(x2, cjunc_00, cjunc_01, cjunc_02, cjunc_03, cjunc_04, cjunc_05,
                  cjunc_06, cjunc_07, cjunc_08, cjunc_09, cjunc_10, cjunc_11,
                  cjunc_12, cjunc_13, cjunc_14, cjunc_15, cjunc_16);
     rj2 = spline(x2, rjunc_00, rjunc_01, rjunc_02, rjunc_03, rjunc_04, rjunc_05,
                  rjunc_06, rjunc_07, rjunc_08, rjunc_09, rjunc_10, rjunc_11,
                  rjunc_12, rjunc_13, rjunc_14, rjunc_15, rjunc_16);
+
+    // DC returns
+    I(rfin) <+ V(rfin) / rleak;
+    I(thru) <+ V(thru) / rleak;
+    I(qa)   <+ V(qa) / rleak;
+    I(cpl)  <+ V(cpl) / rleak;
+    I(qb)   <+ V(qb) / rleak;
 
     // input block and wire loads
     `SERIES_RC(rfin, hin, cin_x, rcin, cin)
@@ -205,9 +216,9 @@ module pudrin(rfin, rfout);
     I(thru, iso) <+ cx * ddt(V(thru, iso));
 
     // load A on thru: C1 at thru, C2 at qa, Cs from qa to la, L1 from la to thru
-    `SERIES_RC(thru, vm, ga_x, rg1, cg1)
+    I(thru, vm) <+ gg1 * V(thru, vm) + cg1 * ddt(V(thru, vm));
     `SERIES_RC(thru, gnd, ja_x, rj1, cj1)
-    `SERIES_RC(qa, vm, gqa_x, rg2, cg2)
+    I(qa, vm) <+ gg2 * V(qa, vm) + cg2 * ddt(V(qa, vm));
     `SERIES_RC(qa, gnd, jqa_x, rj2, cj2)
     I(qa, vm) <+ cq_vmid * ddt(V(qa, vm));
     I(qa)     <+ cq_gnd * ddt(V(qa));
@@ -217,9 +228,9 @@ module pudrin(rfin, rfout);
     I(l1a_x, thru) <+ V(l1a_x, thru) / (w0 * l1 / qind);
 
     // load B on cpl, the same
-    `SERIES_RC(cpl, vm, gb_x, rg1, cg1)
+    I(cpl, vm) <+ gg1 * V(cpl, vm) + cg1 * ddt(V(cpl, vm));
     `SERIES_RC(cpl, gnd, jb_x, rj1, cj1)
-    `SERIES_RC(qb, vm, gqb_x, rg2, cg2)
+    I(qb, vm) <+ gg2 * V(qb, vm) + cg2 * ddt(V(qb, vm));
     `SERIES_RC(qb, gnd, jqb_x, rj2, cj2)
     I(qb, vm) <+ cq_vmid * ddt(V(qb, vm));
     I(qb)     <+ cq_gnd * ddt(V(qb));
@@ -237,7 +248,7 @@ module pudrin(rfin, rfout);
     // before the states that it drives.
     reflected = 2 * (s11_1_re * V(z1r_1) - s11_1_im * V(z1i_1)) + 2 * (s11_2_re * V(z1r_2) - s11_2_im * V(z1i_2))
               + 2 * (s11_3_re * V(z1r_3) - s11_3_im * V(z1i_3)) + 2 * (s11_4_re * V(z1r_4) - s11_4_im * V(z1i_4))
-              + s11_5 * V(z1_5) + s11_6 * V(z1_6);
+              + s11_5 * V(z1_5) + s11_6 * V(z1_6) + s11_7 * V(z1_7) + s11_8 * V(z1_8);
     a1 = (2 * V(iso) - reflected) / (1 + s11_0);
     I(iso) <+ (a1 - V(iso)) / z0;
     `POLE_PAIR(z1r_1, z1i_1, pole1_re, pole1_im, a1)
@@ -246,15 +257,17 @@ module pudrin(rfin, rfout);
     `POLE_PAIR(z1r_4, z1i_4, pole4_re, pole4_im, a1)
     `REAL_POLE(z1_5, pole5, a1)
     `REAL_POLE(z1_6, pole6, a1)
+    `REAL_POLE(z1_7, pole7, a1)
+    `REAL_POLE(z1_8, pole8, a1)
 
     forward = s21_0 * a1
             + 2 * (s21_1_re * V(z1r_1) - s21_1_im * V(z1i_1)) + 2 * (s21_2_re * V(z1r_2) - s21_2_im * V(z1i_2))
             + 2 * (s21_3_re * V(z1r_3) - s21_3_im * V(z1i_3)) + 2 * (s21_4_re * V(z1r_4) - s21_4_im * V(z1i_4))
-            + s21_5 * V(z1_5) + s21_6 * V(z1_6);
+            + s21_5 * V(z1_5) + s21_6 * V(z1_6) + s21_7 * V(z1_7) + s21_8 * V(z1_8);
     leaving = bsat * tanh(forward / bsat)
             + 2 * (s22_1_re * V(z2r_1) - s22_1_im * V(z2i_1)) + 2 * (s22_2_re * V(z2r_2) - s22_2_im * V(z2i_2))
             + 2 * (s22_3_re * V(z2r_3) - s22_3_im * V(z2i_3)) + 2 * (s22_4_re * V(z2r_4) - s22_4_im * V(z2i_4))
-            + s22_5 * V(z2_5) + s22_6 * V(z2_6);
+            + s22_5 * V(z2_5) + s22_6 * V(z2_6) + s22_7 * V(z2_7) + s22_8 * V(z2_8);
     a2 = (2 * V(rfout) - leaving) / (1 + s22_0);
     I(rfout) <+ (a2 - V(rfout)) / z0;
     `POLE_PAIR(z2r_1, z2i_1, pole1_re, pole1_im, a2)
@@ -263,5 +276,7 @@ module pudrin(rfin, rfout);
     `POLE_PAIR(z2r_4, z2i_4, pole4_re, pole4_im, a2)
     `REAL_POLE(z2_5, pole5, a2)
     `REAL_POLE(z2_6, pole6, a2)
+    `REAL_POLE(z2_7, pole7, a2)
+    `REAL_POLE(z2_8, pole8, a2)
   end
 endmodule

@@ -24,11 +24,15 @@ CODES = 128
 # the varactor table holds 17 points over taps 0 to 127; a spline through them keeps the
 # element within 0.07 dB and 0.6 deg of 129 points at tt (design runs on 1162fa7)
 TABLE_POINTS = 17
-# the driver is fitted from 18 to 38 GHz, wider than any band the model is run over
-DRIVER_BAND = (18e9, 38e9, 81)
+# The driver is fitted from 0.5 to 150 GHz, so that the fit's ports stay passive far out of band;
+# a fit over 18 to 38 GHz alone left |S22| at 2 towards infinity, and a transient then diverged.
+DRIVER_BAND = (0.5e9, 150.5e9, 301)
 PAIR_SLOTS = 4
-REAL_SLOTS = 2
-DRIVER_PAIRS = 4
+REAL_SLOTS = 4
+DRIVER_PAIRS = 5
+# the fit's reflections must stay passive up to 10 THz
+PASSIVE_FREQ = np.logspace(8, 13, 2001)
+PASSIVE_MAX = 1.0
 # fit error of the driver over 24 to 32 GHz that the bench accepts
 FIT_DB = 0.05
 FIT_DEG = 0.5
@@ -129,14 +133,18 @@ def core_tables(y, omega=W0):
 
     y has shape (points, 4, 4). The C1 varactor is the branch from p to vmid (gate) and the branch
     from p to ground (junction and wiring); C2 at q is the same device with more wiring, which is
-    kept as two fixed capacitors. Cs is the branch from q to l.
+    kept as two fixed capacitors. Cs is the branch from q to l. The gate branch is kept as C with a
+    parallel G: its real part turns negative where the channel is off, as the kit's RF-mode network
+    splits that way, and a negative series R would make the branch unstable in a transient.
     """
     y = np.asarray(y, complex)
     if y.ndim != 3 or y.shape[1:] != (4, 4) or y.shape[0] != TABLE_POINTS:
         raise ModelError(f"the core admittance must be {TABLE_POINTS} x 4 x 4, got {y.shape}")
     gate, junction = -y[:, 0, 3], y[:, 0].sum(axis=1)
     gate_q, junction_q = -y[:, 1, 3], y[:, 1].sum(axis=1)
-    rgate, cgate = series_rc(gate, omega)
+    if not np.all(np.isfinite(gate)) or np.any(gate.imag <= 0):
+        raise ModelError("the gate branch is not capacitive")
+    ggate, cgate = gate.real, gate.imag / omega
     rjunc, cjunc = series_rc(junction, omega)
     extra_vmid = (gate_q - gate).imag / omega
     extra_gnd = (junction_q - junction).imag / omega
@@ -148,7 +156,7 @@ def core_tables(y, omega=W0):
     rret, cret = series_rc(y[:, 3].sum(axis=1).mean(), omega)
     params = {"cq_vmid": extra_vmid.mean(), "cq_gnd": extra_gnd.mean(), "cs": cs, "rs": rs,
               "cl": y[:, 2].sum(axis=1).imag.mean() / omega, "cret": cret, "rret": rret}
-    for name, values in (("cgate", cgate), ("rgate", rgate), ("cjunc", cjunc), ("rjunc", rjunc)):
+    for name, values in (("cgate", cgate), ("ggate", ggate), ("cjunc", cjunc), ("rjunc", rjunc)):
         params.update({f"{name}_{k:02d}": value for k, value in enumerate(values)})
     return params
 
@@ -195,6 +203,11 @@ def driver_fit(freq, s, pairs=DRIVER_PAIRS):
         params[f"pole{slot}_re"], params[f"pole{slot}_im"] = pole.real, pole.imag
     for slot, pole in enumerate(real_poles, start=PAIR_SLOTS + 1):
         params[f"pole{slot}"] = pole.real
+    for name in ("s11", "s22"):
+        worst = np.abs(wave_response(poles, fit.residues[0 if name == "s11" else 3] / W0,
+                                     params[f"{name}_0"], PASSIVE_FREQ)).max()
+        if worst > PASSIVE_MAX + 1e-3:
+            raise ModelError(f"the driver fit's {name} reaches {worst:.3f} out of band")
     band = (freq >= 24e9) & (freq <= 32e9)
     error = {"fit_s21_db": float(np.abs(measure.db20(fitted["s21"][band]) - measure.db20(s[band, 1, 0])).max()),
              "fit_s21_deg": float(np.abs(np.degrees(np.angle(fitted["s21"][band] / s[band, 1, 0]))).max()),
@@ -378,6 +391,24 @@ def run_model(session, pairs, start=FREQ, stop=FREQ, points=1, name="model"):
     return rows[:, 0], 2 * volts[:, 0::2] - 1, 2 * volts[:, 1::2]
 
 
+def compression(session, pair, levels=np.concatenate([[-36.0], np.arange(-23.0, -2.0, 2.0)])):
+    """Output 1 dB compression of the model in one state, from the stepped tone of the p1db bench."""
+    lines = [".include pudrin_model.spice", f"n0 rfin rfout pudrin_card code1={pair[0]} code2={pair[1]}"]
+    lines += [line.replace(".control", f".control\npre_osdi {OSDI}")
+              for line in p1db.tone("tone_model", levels, "v(src) v(rfout)")]
+    session.path("tone_model.txt").unlink(missing_ok=True)
+    session.run("tone_model", "\n".join(lines), parents=[])
+    rows = read_rows(session.path("tone_model.txt"), 3)
+    time = rows[:, 0]
+    pin, gain = [], []
+    for start, stop in zip(*p1db.windows(levels)):
+        source = measure.tone_phasor(time, rows[:, 1], FREQ, start, stop, p1db.HARMONICS)
+        out = measure.tone_phasor(time, rows[:, 2], FREQ, start, stop, p1db.HARMONICS)
+        pin.append(10 * np.log10(abs(source) ** 2 / 8 / Z0 * 1e3))
+        gain.append(10 * np.log10(abs(out) ** 2 / 2 / Z0 * 1e3) - pin[-1])
+    return measure.p1db_from_sweep(np.array(pin), np.array(gain), small_points=1)[0]
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -394,6 +425,7 @@ def run(session, report=print):
     for k, ((c1, c2), value, delta_db, delta_deg) in enumerate(zip(pairs, transistors, gain, phase)):
         report(f"state {k:2d}: c1 {c1:3d} c2 {c2:3d}  transistors {measure.db20(value):6.2f} dB "
                f"{np.degrees(np.angle(value)):7.2f} deg, model {delta_db:+.3f} dB {delta_deg:+.3f} deg")
+    figures["model_op1db_dbm"] = compression(session, pairs[0])
     figures.update({"gain_err_db": gain_err, "phase_err_deg": phase_err})
     for key, value in figures.items():
         report(f"{key} = {value:.6g}")

@@ -107,24 +107,24 @@ def synthetic_core(extra_vmid=0.6e-15, extra_gnd=2.7e-15, drift=0.0):
     """(p, q, l, vmid) admittances of a core built from known branches at every table point."""
     points = model.TABLE_POINTS
     cgate = np.linspace(180e-15, 53e-15, points)
-    rgate = np.linspace(5.0, -3.0, points)
+    ggate = np.linspace(3e-3, -0.4e-3, points)
     cjunc = np.linspace(51e-15, 29e-15, points)
     rjunc = np.linspace(40.0, 80.0, points)
     cores = []
     for k in range(points):
-        gate, junction = branch(rgate[k], cgate[k]), branch(rjunc[k], cjunc[k])
+        gate, junction = ggate[k] + 1j * W0 * cgate[k], branch(rjunc[k], cjunc[k])
         cores.append(nodal([(0, 3, gate), (0, None, junction),
                             (1, 3, gate + 1j * W0 * (extra_vmid + drift * k)), (1, None, junction + 1j * W0 * extra_gnd),
                             (1, 2, branch(0.055, 0.83e-12)), (2, None, 1j * W0 * 7e-15),
                             (3, None, branch(0.03, 4.9e-12))]))
-    return np.array(cores), cgate, rgate, cjunc, rjunc
+    return np.array(cores), cgate, ggate, cjunc, rjunc
 
 
 def test_core_tables_recover_the_branches():
-    cores, cgate, rgate, cjunc, rjunc = synthetic_core()
+    cores, cgate, ggate, cjunc, rjunc = synthetic_core()
     params = model.core_tables(cores)
     assert [params[f"cgate_{k:02d}"] for k in range(17)] == pytest.approx(cgate, rel=1e-9)
-    assert [params[f"rgate_{k:02d}"] for k in range(17)] == pytest.approx(rgate, rel=1e-9)
+    assert [params[f"ggate_{k:02d}"] for k in range(17)] == pytest.approx(ggate, rel=1e-9, abs=1e-12)
     assert [params[f"cjunc_{k:02d}"] for k in range(17)] == pytest.approx(cjunc, rel=1e-9)
     assert [params[f"rjunc_{k:02d}"] for k in range(17)] == pytest.approx(rjunc, rel=1e-9)
     assert params["cq_vmid"] == pytest.approx(0.6e-15, rel=1e-6)
@@ -171,7 +171,8 @@ def test_driver_fit_reproduces_a_known_response():
     params, error = model.driver_fit(freq, s)
     assert error["fit_s21_db"] < 1e-3 and error["fit_s21_deg"] < 1e-2
     poles = [params[f"pole{k}_re"] + 1j * params[f"pole{k}_im"] for k in range(1, 5) if f"pole{k}_re" in params]
-    assert sorted(np.round(np.abs(poles), 3)) == pytest.approx(sorted(np.round(np.abs([0.1 + 0.85j, 0.2 + 1.1j, 0.6 + 0.95j]), 3)), abs=2e-3)
+    for known in (-0.1 + 0.85j, -0.2 + 1.1j, -0.6 + 0.95j):
+        assert min(abs(np.array(poles) - known)) < 2e-3
 
 
 def test_driver_fit_refuses_nan():
