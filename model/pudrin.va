@@ -26,8 +26,8 @@ module pudrin(rfin, rfout);
   electrical hin, cin_x, thru, cpl, iso, mpri, msec;
 
   // loads A (thru) and B (cpl) and their shared vmid node
-  electrical qa, la, l1a_x, ja_x, jqa_x, csa_x;
-  electrical qb, lb, l1b_x, jb_x, jqb_x, csb_x;
+  electrical qa, la, l1a_x, ga_x, ja_x, gqa_x, jqa_x, csa_x;
+  electrical qb, lb, l1b_x, gb_x, jb_x, gqb_x, jqb_x, csb_x;
   electrical vm, ret_x;
   electrical gnd;
   ground gnd;
@@ -47,8 +47,8 @@ module pudrin(rfin, rfout);
   (* type="instance" *) parameter integer code2 = 0 from [0:127];
   parameter real    vlsb  = 4.31e-3 from (0:inf);
 
-  // varactor at taps 0 to 127: 17 points of the gate branch (C with a parallel G) and of the
-  // junction branch (C with a series R)
+  // varactor at taps 0 to 127: 17 points of the gate branch (series R and C with a parallel G)
+  // and of the junction branch (series R and C)
   parameter real cgate_00 = 180f, cgate_01 = 180f, cgate_02 = 180f, cgate_03 = 180f, cgate_04 = 180f,
                  cgate_05 = 180f, cgate_06 = 180f, cgate_07 = 180f, cgate_08 = 180f, cgate_09 = 180f,
                  cgate_10 = 180f, cgate_11 = 180f, cgate_12 = 180f, cgate_13 = 180f, cgate_14 = 180f,
@@ -56,6 +56,9 @@ module pudrin(rfin, rfout);
   parameter real ggate_00 = 0, ggate_01 = 0, ggate_02 = 0, ggate_03 = 0, ggate_04 = 0, ggate_05 = 0,
                  ggate_06 = 0, ggate_07 = 0, ggate_08 = 0, ggate_09 = 0, ggate_10 = 0, ggate_11 = 0,
                  ggate_12 = 0, ggate_13 = 0, ggate_14 = 0, ggate_15 = 0, ggate_16 = 0;
+  parameter real rgate_00 = 0, rgate_01 = 0, rgate_02 = 0, rgate_03 = 0, rgate_04 = 0, rgate_05 = 0,
+                 rgate_06 = 0, rgate_07 = 0, rgate_08 = 0, rgate_09 = 0, rgate_10 = 0, rgate_11 = 0,
+                 rgate_12 = 0, rgate_13 = 0, rgate_14 = 0, rgate_15 = 0, rgate_16 = 0;
   parameter real cjunc_00 = 50f, cjunc_01 = 50f, cjunc_02 = 50f, cjunc_03 = 50f, cjunc_04 = 50f,
                  cjunc_05 = 50f, cjunc_06 = 50f, cjunc_07 = 50f, cjunc_08 = 50f, cjunc_09 = 50f,
                  cjunc_10 = 50f, cjunc_11 = 50f, cjunc_12 = 50f, cjunc_13 = 50f, cjunc_14 = 50f,
@@ -156,7 +159,7 @@ module pudrin(rfin, rfout);
   // ---------------------------------------------------------------------------
   // Equations
   // ---------------------------------------------------------------------------
-  real w0, x1, x2, cg1, gg1, cj1, rj1, cg2, gg2, cj2, rj2;
+  real w0, x1, x2, cg1, gg1, rg1, cj1, rj1, cg2, gg2, rg2, cj2, rj2;
   real a1, a2, reflected, forward, leaving;
 
   analog begin
@@ -171,6 +174,9 @@ module pudrin(rfin, rfout);
     gg1 = spline(x1, ggate_00, ggate_01, ggate_02, ggate_03, ggate_04, ggate_05,
                  ggate_06, ggate_07, ggate_08, ggate_09, ggate_10, ggate_11,
                  ggate_12, ggate_13, ggate_14, ggate_15, ggate_16);
+    rg1 = spline(x1, rgate_00, rgate_01, rgate_02, rgate_03, rgate_04, rgate_05,
+                 rgate_06, rgate_07, rgate_08, rgate_09, rgate_10, rgate_11,
+                 rgate_12, rgate_13, rgate_14, rgate_15, rgate_16);
     cj1 = spline(x1, cjunc_00, cjunc_01, cjunc_02, cjunc_03, cjunc_04, cjunc_05,
                  cjunc_06, cjunc_07, cjunc_08, cjunc_09, cjunc_10, cjunc_11,
                  cjunc_12, cjunc_13, cjunc_14, cjunc_15, cjunc_16);
@@ -183,6 +189,9 @@ module pudrin(rfin, rfout);
     gg2 = spline(x2, ggate_00, ggate_01, ggate_02, ggate_03, ggate_04, ggate_05,
                  ggate_06, ggate_07, ggate_08, ggate_09, ggate_10, ggate_11,
                  ggate_12, ggate_13, ggate_14, ggate_15, ggate_16);
+    rg2 = spline(x2, rgate_00, rgate_01, rgate_02, rgate_03, rgate_04, rgate_05,
+                 rgate_06, rgate_07, rgate_08, rgate_09, rgate_10, rgate_11,
+                 rgate_12, rgate_13, rgate_14, rgate_15, rgate_16);
     cj2 = spline(x2, cjunc_00, cjunc_01, cjunc_02, cjunc_03, cjunc_04, cjunc_05,
                  cjunc_06, cjunc_07, cjunc_08, cjunc_09, cjunc_10, cjunc_11,
                  cjunc_12, cjunc_13, cjunc_14, cjunc_15, cjunc_16);
@@ -196,6 +205,10 @@ module pudrin(rfin, rfout);
     I(qa)   <+ V(qa) / rleak;
     I(cpl)  <+ V(cpl) / rleak;
     I(qb)   <+ V(qb) / rleak;
+
+    // a spline between points held at zero must not turn the gate's series R negative
+    rg1 = max(rg1, 0);
+    rg2 = max(rg2, 0);
 
     // input block and wire loads
     `SERIES_RC(rfin, hin, cin_x, rcin, cin)
@@ -216,9 +229,11 @@ module pudrin(rfin, rfout);
     I(thru, iso) <+ cx * ddt(V(thru, iso));
 
     // load A on thru: C1 at thru, C2 at qa, Cs from qa to la, L1 from la to thru
-    I(thru, vm) <+ gg1 * V(thru, vm) + cg1 * ddt(V(thru, vm));
+    I(thru, vm) <+ gg1 * V(thru, vm);
+    `SERIES_RC(thru, vm, ga_x, rg1, cg1)
     `SERIES_RC(thru, gnd, ja_x, rj1, cj1)
-    I(qa, vm) <+ gg2 * V(qa, vm) + cg2 * ddt(V(qa, vm));
+    I(qa, vm) <+ gg2 * V(qa, vm);
+    `SERIES_RC(qa, vm, gqa_x, rg2, cg2)
     `SERIES_RC(qa, gnd, jqa_x, rj2, cj2)
     I(qa, vm) <+ cq_vmid * ddt(V(qa, vm));
     I(qa)     <+ cq_gnd * ddt(V(qa));
@@ -228,9 +243,11 @@ module pudrin(rfin, rfout);
     I(l1a_x, thru) <+ V(l1a_x, thru) / (w0 * l1 / qind);
 
     // load B on cpl, the same
-    I(cpl, vm) <+ gg1 * V(cpl, vm) + cg1 * ddt(V(cpl, vm));
+    I(cpl, vm) <+ gg1 * V(cpl, vm);
+    `SERIES_RC(cpl, vm, gb_x, rg1, cg1)
     `SERIES_RC(cpl, gnd, jb_x, rj1, cj1)
-    I(qb, vm) <+ gg2 * V(qb, vm) + cg2 * ddt(V(qb, vm));
+    I(qb, vm) <+ gg2 * V(qb, vm);
+    `SERIES_RC(qb, vm, gqb_x, rg2, cg2)
     `SERIES_RC(qb, gnd, jqb_x, rj2, cj2)
     I(qb, vm) <+ cq_vmid * ddt(V(qb, vm));
     I(qb)     <+ cq_gnd * ddt(V(qb));

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
+from scipy.optimize import least_squares
 from skrf.vectorFitting import VectorFitting
 
 from . import driver_p1db, element, kit, measure, p1db
@@ -24,6 +25,11 @@ CODES = 128
 # the varactor table holds 17 points over taps 0 to 127; a spline through them keeps the
 # element within 0.07 dB and 0.6 deg of 129 points at tt (design runs on 1162fa7)
 TABLE_POINTS = 17
+# the model is compared with the transistors from 26 to 30 GHz; the rows read the middle point
+BAND = (26e9, 30e9, 5)
+# the core is run over 24 to 32 GHz, where the gate branch is fitted, the point at 28 GHz ten times
+CORE_BAND = (24e9, 32e9, 9)
+BAND_WEIGHT = 10.0
 # The driver is fitted from 0.5 to 150 GHz, so that the fit's ports stay passive far out of band;
 # a fit over 18 to 38 GHz alone left |S22| at 2 towards infinity, and a transient then diverged.
 DRIVER_BAND = (0.5e9, 150.5e9, 301)
@@ -128,35 +134,61 @@ def dac_step(string, limit_mv=LINEAR_MV):
     return step, worst
 
 
-def core_tables(y, omega=W0):
+def gate_fit(freq, y, weight=BAND_WEIGHT):
+    """G, R and C of a gate branch y(f) = G + 1 / (R + 1 / (j w C)), R held at or above zero.
+
+    The point at 28 GHz counts `weight` times, so the rows' frequency is met first.
+    """
+    freq, y = np.asarray(freq, float), np.asarray(y, complex)
+    omega = 2 * np.pi * freq
+    weights = np.where(np.isclose(freq, FREQ), weight, 1.0)
+    z = 1 / y[np.argmin(abs(freq - FREQ))]
+    start = [0.0, max(z.real, 0.0), -1 / (W0 * z.imag) * 1e15]
+
+    def error(x):
+        delta = (x[0] * 1e-3 + 1 / (x[1] + 1 / (1j * omega * x[2] * 1e-15)) - y) * 1e3 * weights
+        return np.concatenate([delta.real, delta.imag])
+
+    found = least_squares(error, start, bounds=([-np.inf, 0.0, 1e-3], [np.inf, np.inf, np.inf]))
+    if not found.success:
+        raise ModelError(f"the gate branch fit failed: {found.message}")
+    return found.x[0] * 1e-3, found.x[1], found.x[2] * 1e-15
+
+
+def core_tables(freq, y):
     """Model parameters of one pi_core from its (p, q, l, vmid) admittance at each table point.
 
-    y has shape (points, 4, 4). The C1 varactor is the branch from p to vmid (gate) and the branch
-    from p to ground (junction and wiring); C2 at q is the same device with more wiring, which is
-    kept as two fixed capacitors. Cs is the branch from q to l. The gate branch is kept as C with a
-    parallel G: its real part turns negative where the channel is off, as the kit's RF-mode network
-    splits that way, and a negative series R would make the branch unstable in a transient.
+    y has shape (points, frequencies, 4, 4). The C1 varactor is the branch from p to vmid (gate)
+    and the branch from p to ground (junction and wiring); C2 at q is the same device with more
+    wiring, which is kept as two fixed capacitors. Cs is the branch from q to l. The gate branch
+    takes a parallel G beside its series R and C, fitted over the band: where the channel is off,
+    the kit's RF-mode network splits with a negative real part there, and a negative series R
+    would make the branch unstable in a transient. The other branches are series R and C at 28 GHz.
     """
-    y = np.asarray(y, complex)
-    if y.ndim != 3 or y.shape[1:] != (4, 4) or y.shape[0] != TABLE_POINTS:
-        raise ModelError(f"the core admittance must be {TABLE_POINTS} x 4 x 4, got {y.shape}")
-    gate, junction = -y[:, 0, 3], y[:, 0].sum(axis=1)
-    gate_q, junction_q = -y[:, 1, 3], y[:, 1].sum(axis=1)
-    if not np.all(np.isfinite(gate)) or np.any(gate.imag <= 0):
-        raise ModelError("the gate branch is not capacitive")
-    ggate, cgate = gate.real, gate.imag / omega
-    rjunc, cjunc = series_rc(junction, omega)
-    extra_vmid = (gate_q - gate).imag / omega
-    extra_gnd = (junction_q - junction).imag / omega
+    freq, y = np.asarray(freq, float), np.asarray(y, complex)
+    if y.ndim != 4 or y.shape[0] != TABLE_POINTS or y.shape[1] != len(freq) or y.shape[2:] != (4, 4):
+        raise ModelError(f"the core admittance must be {TABLE_POINTS} x frequencies x 4 x 4, got {y.shape}")
+    if not np.all(np.isfinite(y)):
+        raise ModelError("the core admittance holds a value that is not a number")
+    at = np.flatnonzero(np.isclose(freq, FREQ))
+    if len(at) != 1:
+        raise ModelError("the core was not run at 28 GHz")
+    y28 = y[:, at[0]]
+    gate = np.array([gate_fit(freq, -point[:, 0, 3]) for point in y])
+    junction = y28[:, 0].sum(axis=1)
+    rjunc, cjunc = series_rc(junction)
+    extra_vmid = (-y28[:, 1, 3] + y28[:, 0, 3]).imag / W0
+    extra_gnd = (y28[:, 1].sum(axis=1) - junction).imag / W0
     for name, extra in (("vmid", extra_vmid), ("ground", extra_gnd)):
         if np.ptp(extra) > 0.05 * max(abs(extra.mean()), 1e-15) + 1e-17:
             raise ModelError(f"the C2 node's wiring to {name} changes with the tap by {np.ptp(extra) * 1e15:.3f} fF")
     middle = TABLE_POINTS // 2
-    rs, cs = series_rc(-y[middle, 1, 2], omega)
-    rret, cret = series_rc(y[:, 3].sum(axis=1).mean(), omega)
+    rs, cs = series_rc(-y28[middle, 1, 2])
+    rret, cret = series_rc(y28[:, 3].sum(axis=1).mean())
     params = {"cq_vmid": extra_vmid.mean(), "cq_gnd": extra_gnd.mean(), "cs": cs, "rs": rs,
-              "cl": y[:, 2].sum(axis=1).imag.mean() / omega, "cret": cret, "rret": rret}
-    for name, values in (("cgate", cgate), ("ggate", ggate), ("cjunc", cjunc), ("rjunc", rjunc)):
+              "cl": y28[:, 2].sum(axis=1).imag.mean() / W0, "cret": cret, "rret": rret}
+    for name, values in (("ggate", gate[:, 0]), ("rgate", gate[:, 1]), ("cgate", gate[:, 2]),
+                         ("cjunc", cjunc), ("rjunc", rjunc)):
         params.update({f"{name}_{k:02d}": value for k, value in enumerate(values)})
     return params
 
@@ -282,7 +314,7 @@ def core_deck(step, vmid):
     for point in range(TABLE_POINTS):
         volts = step * (CODES - 1) * point / (TABLE_POINTS - 1)
         lines += [f"alter {source} dc = {volts}" for source in ("vt1", "vt2", "v1", "v2", "v3")]
-        lines += [f"sp lin 1 {FREQ} {FREQ}", f"wrdata core.txt {names}", "destroy all"]
+        lines += [f"sp lin {CORE_BAND[2]} {CORE_BAND[0]} {CORE_BAND[1]}", f"wrdata core.txt {names}", "destroy all"]
     return "\n".join(lines + [".endc"])
 
 
@@ -324,14 +356,15 @@ def block_runs(session, report=print):
     session.run_together([("core", core_deck(step, vmid), []),
                           ("driver", driver_deck(), driver_p1db.PARENTS),
                           ("caps", caps_deck(values), [])])
-    core = complex_columns(read_rows(session.path("core.txt"), 33)).reshape(TABLE_POINTS, 4, 4)
+    core_rows = read_rows(session.path("core.txt"), 33)
+    core = complex_columns(core_rows).reshape(TABLE_POINTS, CORE_BAND[2], 4, 4)
     driver_rows = read_rows(session.path("driver.txt"), 9)
     driver_s = complex_columns(driver_rows).reshape(-1, 2, 2)
     caps = complex_columns(read_rows(session.path("caps.txt"), 9))[0]
 
     params = {"vlsb": step, "rvmid": float(abs(vmid_z)), "lwind": values["lwind"], "mutual": values["mutual"],
               "l1": values["l1"], "qind": values["qind"], "fq": values["fq"], "z0": Z0}
-    params.update(core_tables(y_from_s(core)))
+    params.update(core_tables(core_rows[:CORE_BAND[2], 0], y_from_s(core)))
     # the port drives 1 V, so the capacitor's current is its admittance with the sign of ngspice's sources
     cy_r, params["cy"] = series_rc(-caps[0])
     cx_r, params["cx"] = series_rc(-caps[1])
@@ -391,6 +424,21 @@ def run_model(session, pairs, start=FREQ, stop=FREQ, points=1, name="model"):
     return rows[:, 0], 2 * volts[:, 0::2] - 1, 2 * volts[:, 1::2]
 
 
+def transistors(session, pairs, start=BAND[0], stop=BAND[1], points=BAND[2]):
+    """S21 of the whole element on transistors at each pair and frequency, shape (frequencies, pairs)."""
+    loop = "\n".join(f"{element.code_alters(c1, c2, session.vdd)}\nsp lin {points} {start} {stop}\n"
+                     f"wrdata element.txt s_2_1\ndestroy all" for c1, c2 in pairs)
+    body = "\n".join([element.supplies(), element.code_sources(), element.top_instance(),
+                      "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+                      ".control", "set appendwrite", "set wr_singlescale", loop, ".endc"])
+    session.path("element.txt").unlink(missing_ok=True)
+    session.run("element", body)
+    rows = read_rows(session.path("element.txt"), 3)
+    if rows.shape[0] != len(pairs) * points:
+        raise ModelError(f"expected {len(pairs) * points} element points, got {rows.shape[0]}")
+    return rows[:points, 0], complex_columns(rows).reshape(len(pairs), points).T
+
+
 def compression(session, pair, levels=np.concatenate([[-36.0], np.arange(-23.0, -2.0, 2.0)])):
     """Output 1 dB compression of the model in one state, from the stepped tone of the p1db bench."""
     lines = [".include pudrin_model.spice", f"n0 rfin rfout pudrin_card code1={pair[0]} code2={pair[1]}"]
@@ -418,11 +466,19 @@ def run(session, report=print):
     write_card(session.path(CARD), params)
     compile_model(session.folder)
     pairs = element.nominal_pairs()
-    _, _, model = run_model(session, pairs)
-    _, transistors = element.element_s(session, pairs)
-    gain_err, phase_err, gain, phase = agreement(model[0], transistors)
+    freq, _, model_s21 = run_model(session, pairs, *BAND)
+    check, element_s21 = transistors(session, pairs)
+    if not np.allclose(freq, check) or not np.isclose(freq[BAND[2] // 2], FREQ):
+        raise ModelError("the model and the transistors ran on other frequencies")
+    middle = BAND[2] // 2
+    gain_err, phase_err, gain, phase = agreement(model_s21[middle], element_s21[middle])
+    for f, model_f, element_f in zip(freq, model_s21, element_s21):
+        if f != FREQ:
+            band_db, band_deg, _, _ = agreement(model_f, element_f)
+            figures[f"gain_err_{f / 1e9:.0f}ghz_db"] = band_db
+            figures[f"phase_err_{f / 1e9:.0f}ghz_deg"] = band_deg
 
-    for k, ((c1, c2), value, delta_db, delta_deg) in enumerate(zip(pairs, transistors, gain, phase)):
+    for k, ((c1, c2), value, delta_db, delta_deg) in enumerate(zip(pairs, element_s21[middle], gain, phase)):
         report(f"state {k:2d}: c1 {c1:3d} c2 {c2:3d}  transistors {measure.db20(value):6.2f} dB "
                f"{np.degrees(np.angle(value)):7.2f} deg, model {delta_db:+.3f} dB {delta_deg:+.3f} deg")
     figures["model_op1db_dbm"] = compression(session, pairs[0])

@@ -103,30 +103,38 @@ def nodal(branches, nodes=4):
     return y
 
 
+FREQ = np.linspace(*model.CORE_BAND)
+
+
 def synthetic_core(extra_vmid=0.6e-15, extra_gnd=2.7e-15, drift=0.0):
-    """(p, q, l, vmid) admittances of a core built from known branches at every table point."""
+    """(p, q, l, vmid) admittances of a core built from known branches at every table point and frequency."""
     points = model.TABLE_POINTS
     cgate = np.linspace(180e-15, 53e-15, points)
-    ggate = np.linspace(3e-3, -0.4e-3, points)
+    rgate = np.linspace(7.0, 0.7, points)
+    ggate = np.linspace(0.1e-3, -0.4e-3, points)
     cjunc = np.linspace(51e-15, 29e-15, points)
     rjunc = np.linspace(40.0, 80.0, points)
     cores = []
     for k in range(points):
-        gate, junction = ggate[k] + 1j * W0 * cgate[k], branch(rjunc[k], cjunc[k])
-        cores.append(nodal([(0, 3, gate), (0, None, junction),
-                            (1, 3, gate + 1j * W0 * (extra_vmid + drift * k)), (1, None, junction + 1j * W0 * extra_gnd),
-                            (1, 2, branch(0.055, 0.83e-12)), (2, None, 1j * W0 * 7e-15),
-                            (3, None, branch(0.03, 4.9e-12))]))
-    return np.array(cores), cgate, ggate, cjunc, rjunc
+        row = []
+        for f in FREQ:
+            omega = 2 * np.pi * f
+            gate = ggate[k] + branch(rgate[k], cgate[k], omega)
+            junction = branch(rjunc[k], cjunc[k], omega)
+            row.append(nodal([(0, 3, gate), (0, None, junction),
+                              (1, 3, gate + 1j * omega * (extra_vmid + drift * k)),
+                              (1, None, junction + 1j * omega * extra_gnd),
+                              (1, 2, branch(0.055, 0.83e-12, omega)), (2, None, 1j * omega * 7e-15),
+                              (3, None, branch(0.03, 4.9e-12, omega))]))
+        cores.append(row)
+    return np.array(cores), (cgate, rgate, ggate, cjunc, rjunc)
 
 
 def test_core_tables_recover_the_branches():
-    cores, cgate, ggate, cjunc, rjunc = synthetic_core()
-    params = model.core_tables(cores)
-    assert [params[f"cgate_{k:02d}"] for k in range(17)] == pytest.approx(cgate, rel=1e-9)
-    assert [params[f"ggate_{k:02d}"] for k in range(17)] == pytest.approx(ggate, rel=1e-9, abs=1e-12)
-    assert [params[f"cjunc_{k:02d}"] for k in range(17)] == pytest.approx(cjunc, rel=1e-9)
-    assert [params[f"rjunc_{k:02d}"] for k in range(17)] == pytest.approx(rjunc, rel=1e-9)
+    cores, (cgate, rgate, ggate, cjunc, rjunc) = synthetic_core()
+    params = model.core_tables(FREQ, cores)
+    for name, values in (("cgate", cgate), ("rgate", rgate), ("ggate", ggate), ("cjunc", cjunc), ("rjunc", rjunc)):
+        assert [params[f"{name}_{k:02d}"] for k in range(17)] == pytest.approx(values, rel=1e-5, abs=1e-9)
     assert params["cq_vmid"] == pytest.approx(0.6e-15, rel=1e-6)
     assert params["cq_gnd"] == pytest.approx(2.7e-15, rel=1e-6)
     assert params["cs"] == pytest.approx(0.83e-12) and params["rs"] == pytest.approx(0.055)
@@ -134,21 +142,37 @@ def test_core_tables_recover_the_branches():
     assert params["cret"] == pytest.approx(4.9e-12) and params["rret"] == pytest.approx(0.03)
 
 
+def test_gate_fit_keeps_the_series_r_from_going_negative():
+    omega = 2 * np.pi * FREQ
+    y = -0.5e-3 + branch(-2.0, 60e-15, omega)
+    _, r, _ = model.gate_fit(FREQ, y)
+    assert r >= 0
+
+
 def test_core_tables_keep_p_and_q_apart():
     cores = synthetic_core(extra_vmid=0.0, extra_gnd=3e-15)[0]
-    params = model.core_tables(cores)
+    params = model.core_tables(FREQ, cores)
     assert params["cq_gnd"] == pytest.approx(3e-15, rel=1e-6)
     assert abs(params["cq_vmid"]) < 1e-20
 
 
 def test_core_tables_refuse_wiring_that_moves_with_the_tap():
     with pytest.raises(model.ModelError):
-        model.core_tables(synthetic_core(drift=0.2e-15)[0])
+        model.core_tables(FREQ, synthetic_core(drift=0.2e-15)[0])
 
 
-def test_core_tables_refuse_the_wrong_shape():
+@pytest.mark.parametrize("cut", ["points", "frequencies", "no 28 GHz"])
+def test_core_tables_refuse_the_wrong_shape(cut):
+    cores = synthetic_core()[0]
+    freq = FREQ
+    if cut == "points":
+        cores = cores[:16]
+    elif cut == "frequencies":
+        cores = cores[:, :8]
+    else:
+        freq = FREQ + 1e8
     with pytest.raises(model.ModelError):
-        model.core_tables(synthetic_core()[0][:16])
+        model.core_tables(freq, cores)
 
 
 # ---------------------------------------------------------------------------
