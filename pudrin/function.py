@@ -77,7 +77,7 @@ def clock_source(vdd):
 
 
 def logic_lines(vvp, vdd):
-    inputs = ["clk", "rst_n", "scan_en", "scan_in", "load", "update"] + [f"phase{bit}" for bit in range(4, -1, -1)]
+    inputs = list(scan.INPUTS)
     codes = [f"c{dac}_{bit}" for dac in (1, 2) for bit in range(BITS - 1, -1, -1)]
     outputs = ["scan_out"] + codes
     lines = [f"r{name} {name}_src {name} 100" for name in inputs]

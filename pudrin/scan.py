@@ -6,8 +6,9 @@
 FRAME_BITS = 22
 PERIOD = 10e-9
 EDGE = 100e-12
+# in the port order of pudrin_ctrl, buses MSB first, as d_cosim takes its input vector
 INPUTS = ("clk", "rst_n", "scan_en", "scan_in", "load", "update",
-          "phase0", "phase1", "phase2", "phase3", "phase4")
+          "phase4", "phase3", "phase2", "phase1", "phase0", "read")
 
 
 def frame_bits(element, state, c1, c2):

@@ -14,6 +14,7 @@ module pudrin_ctrl #(
   input  logic       load,
   input  logic       update,
   input  logic [4:0] phase,
+  input  logic       read,
   output logic       scan_out,
   output logic [6:0] c1,
   output logic [6:0] c2
@@ -33,18 +34,26 @@ module pudrin_ctrl #(
   assign frame_codes   = frame[13:0];
 
   logic [13:0] table_codes [STATES];
+  logic        addressed;
   logic        write;
+  logic        capture;
 
-  assign write = load && (frame_element == ELEMENT);
+  assign addressed = (frame_element == ELEMENT);
+  assign write     = load && addressed;
+  assign capture   = read && addressed;
 
   // Scan register
-  // A load holds the frame. Its code fields then equal the entry just written,
-  // which the next frame shifts out on scan_out. Frames of another element
-  // leave the table alone and pass on unchanged.
+  // Shifting stops while load or read is high. A read addressed to this
+  // element replaces the code fields with the entry of the frame's state, and
+  // the next 22 shifts put the frame out on scan_out. A load leaves the frame
+  // as written. Frames of another element leave the table alone and pass on
+  // unchanged.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       frame <= '0;
-    end else if (scan_en && !load) begin
+    end else if (capture) begin
+      frame[13:0] <= table_codes[frame_state];
+    end else if (scan_en && !load && !read) begin
       frame <= {frame[FRAME_BITS-2:0], scan_in};
     end
   end

@@ -1,10 +1,13 @@
 # ============================================================================
 # test_function.py  Tone windows of the function bench
 # ============================================================================
+import re
+
 import numpy as np
 import pytest
 
 from pudrin import function, scan
+from pudrin.ngspice import ROOT
 
 ENTRIES = [(0, 65, 35), (16, 32, 57)]
 
@@ -46,3 +49,26 @@ def test_overlapping_windows_fail():
     plan = (waves, events, 0.0, [(1e-6, 0.7e-9), (1e-6 + 0.5e-9, 0.7e-9)])
     with pytest.raises(function.SimulationError, match="overlap"):
         function.transient_deck(None, plan, "x", "x.vvp", 1e-4)
+
+
+def rtl_bits(direction, form):
+    """Bits of the RTL ports of one direction, in declaration order and buses MSB first."""
+    text = (ROOT / "rtl/pudrin_ctrl.sv").read_text()
+    bits = []
+    for msb, name in re.findall(rf"^\s*{direction}\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", text, re.M):
+        bits += [form.format(name=name, bit=bit) for bit in range(int(msb), -1, -1)] if msb else [name]
+    return bits
+
+
+def test_cosim_vectors_follow_the_rtl_ports():
+    ctrl = next(line for line in function.logic_lines("x.vvp", 1.2) if line.startswith("a_ctrl"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", ctrl)
+    assert "read" in rtl_bits("input", "{name}{bit}")
+    assert inputs.split() == ["d_" + name for name in rtl_bits("input", "{name}{bit}")]
+    assert outputs.split() == ["d_" + name for name in rtl_bits("output", "{name}_{bit}")]
+
+
+def test_every_input_is_driven_through_100_ohm():
+    lines = function.logic_lines("x.vvp", 1.2)
+    for name in scan.INPUTS:
+        assert f"r{name} {name}_src {name} 100" in lines

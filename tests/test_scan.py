@@ -54,3 +54,9 @@ def test_edges_are_100_ps():
 def test_bad_phase_word_raises():
     with pytest.raises(ValueError):
         scan.stimulus([(0, 0, 0)], element=0, updates=[32])
+
+
+def test_read_is_held_low():
+    waves, _ = scan.stimulus([(3, 85, 1), (4, 0, 127)], element=0, updates=[3, 4])
+    assert waves["read"].split()[1::2] == ["0"]
+    assert "vread read_src 0 pwl(0.0000n {0*vdd})" in scan.spice_sources(waves).splitlines()
