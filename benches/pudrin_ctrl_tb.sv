@@ -6,11 +6,11 @@
 
 module pudrin_ctrl_tb;
 
-  localparam int         FRAME_BITS = 22;
-  localparam int         STATES     = 32;
-  localparam logic [2:0] ELEMENT    = 3'd5;
-  localparam int         SEED       = 20261;
-  localparam int         SHOWN      = 20;
+  localparam int         FRAME_BITS     = 22;
+  localparam int         STATES         = 32;
+  localparam logic [2:0] ELEMENT        = 3'd5;
+  localparam int         SEED           = 20261;
+  localparam int         SHOWN_FAILURES = 20;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -38,7 +38,7 @@ module pudrin_ctrl_tb;
     .c2       (c2)
   );
 
-  // 100 MHz clock; inputs change on the falling edge
+  // 100 MHz clock, inputs changed on the falling edge
   always #5 clk = ~clk;
 
   // Reference model
@@ -63,7 +63,7 @@ module pudrin_ctrl_tb;
     checks++;
     if (ok !== 1'b1) begin
       failures++;
-      if (failures <= SHOWN) $display("FAIL at %0d ns: %s", $time, what);
+      if (failures <= SHOWN_FAILURES) $display("FAIL at %0d ns: %s", $time, what);
     end
   endtask
 
