@@ -3,8 +3,9 @@
 # ============================================================================
 """Write doc/run-times.md from the run folders of the last `signoff run` of each configuration.
 
-Each run folder is written when the run starts (its cells.spice) and last touched when it ends
-(its log), so the difference of the two is the run's wall time.
+Each run folder is written when the run starts (its cells.spice, or command.log.cmd for a
+command bench without cells) and last touched when it ends (its log), so the difference of the
+two is the run's wall time.
 
     python -m pudrin.runtimes [RUN_NAME]
 """
@@ -14,16 +15,18 @@ from .ngspice import ROOT
 
 CONFIGS = ["pi_core", "drv_core", "pudrin"]
 LIMIT_MINUTES = 15
+START_FILES = ("cells.spice", "command.log.cmd")
 
 
 def run_times(spec):
     times = {}
     for folder in sorted(spec.glob("*/*/")):
-        start = folder / "cells.spice"
-        if not start.is_file():
-            raise FileNotFoundError(f"{folder} holds no cells.spice")
+        starts = [folder / name for name in START_FILES if (folder / name).is_file()]
+        if not starts:
+            raise FileNotFoundError(f"{folder} holds no {' or '.join(START_FILES)}")
+        start = min(path.stat().st_mtime for path in starts)
         end = max(path.stat().st_mtime for path in folder.iterdir())
-        times[folder.parent.name, folder.name] = (end - start.stat().st_mtime) / 60
+        times[folder.parent.name, folder.name] = (end - start) / 60
     if not times:
         raise FileNotFoundError(f"no run folders under {spec}")
     return times

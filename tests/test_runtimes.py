@@ -25,8 +25,19 @@ def test_known_minutes_either_order(tmp_path):
     assert times["p1db", "tt"] == pytest.approx(1.5)
 
 
+def test_command_bench_without_cells(tmp_path):
+    path = tmp_path / "logic" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log.cmd").write_text("python3 -m pudrin.logic")
+    (path / "command.log").write_text("failures = 0")
+    os.utime(path / "command.log.cmd", (100.0, 100.0))
+    os.utime(path / "command.log", (220.0, 220.0))
+    assert runtimes.run_times(tmp_path)["logic", "tt"] == pytest.approx(2.0)
+
+
 def test_missing_start_fails(tmp_path):
     (tmp_path / "idd" / "tt").mkdir(parents=True)
+    (tmp_path / "idd" / "tt" / "run.log").write_text("done")
     with pytest.raises(FileNotFoundError, match="cells.spice"):
         runtimes.run_times(tmp_path)
 
