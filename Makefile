@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings gds extract plots test pytest signoff pending clean
+.PHONY: venv run nominal crossings gds extract plots flow test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -49,6 +49,10 @@ extract: gds venv
 	signoff extract signoff/pi_core.toml pi_core -D merged=
 	signoff extract signoff/drv_core.toml drv_core
 	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
+
+# pudrin_ctrl through the stock OpenROAD flow, timed at slow and fast
+flow: venv
+	$(PYTHON) -m pudrin.flow --local build/flow
 
 # unit tests, the whole sign-off, then the open items
 test: venv extract
