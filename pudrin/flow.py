@@ -155,11 +155,12 @@ def environment():
 
 
 def make(work, targets, log):
-    command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+    settings = environment()
+    command = ["make", "-f", f"{settings['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
     try:
         with open(log, "w") as output:
-            done = subprocess.run(command, cwd=work, env=environment(), stdout=output, stderr=subprocess.STDOUT,
+            done = subprocess.run(command, cwd=work, env=settings, stdout=output, stderr=subprocess.STDOUT,
                                   timeout=FLOW_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise FlowError(f"make {' '.join(targets)} ran over {FLOW_MINUTES} minutes; see {log}") from None

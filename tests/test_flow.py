@@ -154,3 +154,9 @@ def test_bench_outside_signoff_needs_a_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert flow.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_without_the_flow_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert flow.main(["--local", str(tmp_path)]) == 1
+    assert "FLOW_HOME" in capsys.readouterr().err
