@@ -15,8 +15,6 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 CORES = 2
-FLOW_MINUTES = 14
-TIMING_MINUTES = 5
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 VARIABLES = ("LOG_DIR", "REPORTS_DIR", "RESULTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES")
 
@@ -158,12 +156,9 @@ def make(work, targets, log):
     settings = environment()
     command = ["make", "-f", f"{settings['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(command, cwd=work, env=settings, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=FLOW_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"make {' '.join(targets)} ran over {FLOW_MINUTES} minutes; see {log}") from None
+    # the bench's own minutes in signoff bound the run
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=work, env=settings, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = "".join(Path(log).read_text().splitlines(True)[-15:])
         raise FlowError(f"make {' '.join(targets)} failed (exit {done.returncode}); see {log}\n{tail}")
@@ -185,12 +180,9 @@ def time_corner(work, corner, variables):
                 "TIMING_SDC": str(SDC), "TIMING_RCX_RULES": variables["RCX_RULES"], "TIMING_RC_SCALE": str(scale),
                 "TIMING_SPEF": str(results / f"timing_{corner}.spef")}
     command = ["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(TIMING)]
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(command, cwd=work, env=environment() | settings, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=TIMING_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"timing at {corner} ran over {TIMING_MINUTES} minutes; see {log}") from None
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=work, env=environment() | settings, stdout=output,
+                              stderr=subprocess.STDOUT)
     error = re.search(r"^\[ERROR.*$|^Error: .*$", read_text(log), re.M)
     if done.returncode or error:
         raise FlowError(f"timing at {corner} failed: {error[0] if error else 'exit ' + str(done.returncode)}")
