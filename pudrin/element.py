@@ -264,19 +264,69 @@ def four_port(session):
 # The whole element at chosen pairs
 # ---------------------------------------------------------------------------
 
-def element_s(session, pairs):
-    """S11, S21 of the whole element at each (C1, C2) pair."""
-    loop = "\n".join(f"{code_alters(c1, c2, session.vdd)}\nsp lin 1 {FREQ} {FREQ}\n"
-                     f"wrdata element.txt s_1_1 s_2_1\ndestroy all" for c1, c2 in pairs)
+# The trimmed states are swept over the band for their Touchstone files, and 28 GHz must fall on a
+# point of the sweep so that the figures read the same solution as a single-point run.
+BAND_START = 24e9
+BAND_STOP = 32e9
+BAND_STEP = 0.25e9
+# row-major, so that four complex columns reshape to [[S11, S12], [S21, S22]]
+S_VECTORS = "s_1_1 s_1_2 s_2_1 s_2_2"
+
+
+def band():
+    points = int(round((BAND_STOP - BAND_START) / BAND_STEP)) + 1
+    return BAND_START + BAND_STEP * np.arange(points)
+
+
+def element_sweep(session, pairs, swept=0):
+    """S-matrices of the whole element at each (C1, C2) pair, the first `swept` pairs over the band.
+
+    Returns the (pairs, 2, 2) matrices at 28 GHz and the (swept, points, 2, 2) matrices over the band.
+    """
+    frequencies = band()
+    sweeps = [f"sp lin {len(frequencies)} {frequencies[0]} {frequencies[-1]}"] * swept
+    sweeps += [f"sp lin 1 {FREQ} {FREQ}"] * (len(pairs) - swept)
+    loop = "\n".join(f"{code_alters(c1, c2, session.vdd)}\n{sweep}\nwrdata element.txt {S_VECTORS}\ndestroy all"
+                     for (c1, c2), sweep in zip(pairs, sweeps))
     body = "\n".join([supplies(), code_sources(), top_instance(),
                       "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
                       ".control", "set appendwrite", "set wr_singlescale", loop, ".endc"])
     session.path("element.txt").unlink(missing_ok=True)
     session.run("element", body)
-    s = complex_columns(read_rows(session.path("element.txt"), 5))
-    if s.shape != (len(pairs), 2):
-        raise SimulationError(f"expected {len(pairs)} element points, got {s.shape[0]}")
-    return s[:, 0], s[:, 1]
+    return split_sweeps(read_rows(session.path("element.txt"), 9), len(pairs), swept, frequencies)
+
+
+def split_sweeps(rows, pairs, swept, frequencies):
+    """S at 28 GHz of every pair and S over the band of the first `swept`, from the rows of element.txt.
+
+    Each row holds the frequency, then S11, S12, S21 and S22 as real and imaginary parts. The swept
+    pairs come first with one row a frequency, then one row at 28 GHz for each other pair.
+    """
+    rows = np.asarray(rows, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not 0 <= swept <= pairs:
+        raise SimulationError(f"{swept} of {pairs} pairs cannot be swept")
+    expected = (swept * len(frequencies) + pairs - swept, 9)
+    if rows.shape != expected:
+        raise SimulationError(f"expected {expected[0]} rows of {expected[1]} numbers for {pairs} element "
+                              f"points, got {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise SimulationError("the element's S-parameters hold non-finite values")
+    at = np.flatnonzero(np.abs(frequencies - FREQ) < 1.0)
+    if at.size != 1:
+        raise SimulationError(f"{FREQ / 1e9:g} GHz is not a point of the band")
+    scale = np.concatenate([np.tile(frequencies, swept), np.full(pairs - swept, FREQ)])
+    if not np.allclose(rows[:, 0], scale, rtol=1e-9, atol=0):
+        raise SimulationError("element.txt holds other frequencies than the sweeps asked for")
+    s = complex_columns(rows).reshape(-1, 2, 2)
+    over_band = s[:swept * len(frequencies)].reshape(swept, len(frequencies), 2, 2)
+    return np.concatenate([over_band[:, at[0]], s[swept * len(frequencies):]]), over_band
+
+
+def element_s(session, pairs):
+    """S11, S21 of the whole element at each (C1, C2) pair, at 28 GHz alone."""
+    s, _ = element_sweep(session, pairs)
+    return s[:, 0, 0], s[:, 1, 0]
 
 
 def nominal_pairs(path=NOMINAL):
@@ -294,12 +344,15 @@ def write_trim_table(path, pairs, s21):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_touchstone(folder, s11, s21):
-    frequency = skrf.Frequency(FREQ, FREQ, 1, unit="Hz")
-    for state, (reflection, transmission) in enumerate(zip(s11, s21)):
-        s = np.array([[[reflection, 0], [transmission, 0]]])
-        skrf.Network(frequency=frequency, s=s, name=f"pudrin_state{state:02d}").write_touchstone(
-            str(Path(folder) / f"pudrin_state{state:02d}"))
+def write_touchstone(folder, frequencies, s):
+    """One two-port file a state, from the (states, points, 2, 2) S-matrices over the frequencies."""
+    s = np.asarray(s, dtype=complex)
+    frequency = skrf.Frequency.from_f(np.asarray(frequencies, dtype=float), unit="Hz")
+    if s.ndim != 4 or s.shape[1:] != (len(frequency), 2, 2):
+        raise SimulationError(f"S of shape {s.shape} is not a two-port over {len(frequency)} points a state")
+    for state, matrices in enumerate(s):
+        name = f"pudrin_state{state:02d}"
+        skrf.Network(frequency=frequency, s=matrices, name=name).write_touchstone(str(Path(folder) / name))
 
 
 # ---------------------------------------------------------------------------
@@ -339,8 +392,10 @@ def run(session, report=print, step=progress):
 
     chosen = [tuple(map(int, pair)) for pair in codes]
     untrimmed = nominal_pairs()
-    s11, s21 = element_s(session, chosen + EXTRA_PAIRS)
-    step(f"whole element checked at {len(chosen) + len(EXTRA_PAIRS)} code pairs")
+    s, over_band = element_sweep(session, chosen + EXTRA_PAIRS, swept=len(chosen))
+    s11, s21 = s[:, 0, 0], s[:, 1, 0]
+    step(f"whole element checked at {len(chosen) + len(EXTRA_PAIRS)} code pairs, the states "
+         f"from {BAND_START / 1e9:g} to {BAND_STOP / 1e9:g} GHz")
     checked = slice(0, len(chosen) + len(EXTRA_PAIRS))
     predicted = composed[tuple(np.array(chosen + EXTRA_PAIRS).T)]
     error_db = np.abs(measure.db20(s21[checked]) - measure.db20(predicted))
@@ -348,7 +403,7 @@ def run(session, report=print, step=progress):
     trimmed, trimmed_s11 = s21[:measure.STATES], s11[:measure.STATES]
     # before trim, from the composition, which the checked pairs hold to the whole element
     pretrim = composed[tuple(np.array(untrimmed).T)]
-    write_touchstone(session.folder, trimmed_s11, trimmed)
+    write_touchstone(session.folder, band(), over_band)
     write_trim_table(session.folder / "trim_table.csv", chosen, trimmed)
 
     figures = {

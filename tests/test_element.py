@@ -1,11 +1,12 @@
 # ============================================================================
-# test_element.py  Tap reads and the split of the element at its loads
+# test_element.py  Tap reads, element split and the states' Touchstone files
 # ============================================================================
 import re
 import tomllib
 
 import numpy as np
 import pytest
+import skrf
 
 from pudrin import element, trim
 from pudrin.ngspice import SimulationError
@@ -149,3 +150,131 @@ def test_drawn_core_brings_its_own_wire_loads():
     core = (element.ROOT / "cells/pi_core.spice").read_text()
     assert "cparasitic" not in core.lower()
     assert re.search(r"(?im)^\.subckt\s+pi_core\s+p\s+q\s+l\s+t1\s+t2\s+vmid\s+vss\s*$", core)
+
+
+# ---------------------------------------------------------------------------
+# Sweeps of the whole element and the states' Touchstone files
+# ---------------------------------------------------------------------------
+
+def known_s(pair, freq):
+    """Unequal S-parameters that carry the pair and the frequency, so a wrong row or order shows."""
+    ghz = freq / 1e9
+    return np.array([[0.01 * ghz + 0.1j * pair, 0.002 * ghz - 0.003j * pair],
+                     [3.0 + 0.1 * ghz + 1j * (pair + 1), -0.02 * ghz + 0.5j]])
+
+
+def sweep_rows(pairs, swept, frequencies):
+    """element.txt as ngspice writes it: the swept pairs over the band, then the rest at 28 GHz."""
+    rows = []
+    for pair in range(pairs):
+        for freq in frequencies if pair < swept else [element.FREQ]:
+            s = known_s(pair, freq).ravel()
+            rows.append([freq, *np.column_stack([s.real, s.imag]).ravel()])
+    return np.array(rows)
+
+
+def test_band_holds_28_ghz_on_a_point():
+    frequencies = element.band()
+    assert frequencies[0] == 24e9 and frequencies[-1] == 32e9 and len(frequencies) == 33
+    assert np.count_nonzero(frequencies == element.FREQ) == 1
+
+
+def test_figures_read_the_28_ghz_point_of_each_sweep():
+    frequencies = element.band()
+    at_freq, over_band = element.split_sweeps(sweep_rows(40, 32, frequencies), 40, 32, frequencies)
+    assert at_freq.shape == (40, 2, 2) and over_band.shape == (32, 33, 2, 2)
+    for pair in range(40):
+        assert at_freq[pair] == pytest.approx(known_s(pair, 28e9), abs=1e-12)
+    assert over_band[5, 0] == pytest.approx(known_s(5, 24e9), abs=1e-12)
+    assert over_band[31, 32] == pytest.approx(known_s(31, 32e9), abs=1e-12)
+    # S21 sits below the diagonal, as element.run reads it
+    assert at_freq[7, 1, 0] == pytest.approx(3.0 + 2.8 + 8j)
+
+
+def test_single_point_pairs_alone():
+    at_freq, over_band = element.split_sweeps(sweep_rows(8, 0, element.band()), 8, 0, element.band())
+    assert over_band.shape == (0, 33, 2, 2)
+    assert at_freq[3] == pytest.approx(known_s(3, 28e9), abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["row_missing", "extra_row", "two_columns", "shifted_band", "nan", "no_28"])
+def test_garbled_sweeps_fail(garble):
+    frequencies = element.band()
+    rows = sweep_rows(40, 32, frequencies)
+    if garble == "row_missing":
+        rows = rows[:-1]
+    elif garble == "extra_row":
+        rows = np.vstack([rows, rows[-1]])
+    elif garble == "two_columns":
+        rows = rows[:, :5]
+    elif garble == "shifted_band":
+        rows = sweep_rows(40, 32, frequencies + element.BAND_STEP)
+    elif garble == "nan":
+        rows[100, 4] = np.nan
+    else:
+        frequencies = frequencies + element.BAND_STEP / 2
+        rows = sweep_rows(40, 32, frequencies)
+    with pytest.raises(SimulationError):
+        element.split_sweeps(rows, 40, 32, frequencies)
+
+
+def test_touchstone_reads_back_every_parameter(tmp_path):
+    frequencies = element.band()
+    s = np.array([[known_s(state, freq) for freq in frequencies] for state in range(3)])
+    element.write_touchstone(tmp_path, frequencies, s)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"pudrin_state{k:02d}.s2p" for k in range(3)]
+    network = skrf.Network(str(tmp_path / "pudrin_state02.s2p"))
+    assert network.f == pytest.approx(frequencies)
+    at = int(np.flatnonzero(frequencies == 28e9)[0])
+    expected = known_s(2, 28e9)
+    assert network.s[at, 0, 0] == pytest.approx(expected[0, 0], abs=1e-9)
+    assert network.s[at, 0, 1] == pytest.approx(expected[0, 1], abs=1e-9)
+    assert network.s[at, 1, 0] == pytest.approx(expected[1, 0], abs=1e-9)
+    assert network.s[at, 1, 1] == pytest.approx(expected[1, 1], abs=1e-9)
+    assert network.s == pytest.approx(s[2], abs=1e-9)
+
+
+def test_touchstone_of_the_wrong_shape_fails(tmp_path):
+    frequencies = element.band()
+    with pytest.raises(SimulationError):
+        element.write_touchstone(tmp_path, frequencies, np.zeros((32, len(frequencies) - 1, 2, 2)))
+    with pytest.raises(SimulationError):
+        element.write_touchstone(tmp_path, frequencies, np.zeros((32, len(frequencies), 2)))
+
+
+class SweepSession:
+    """Stands in for ngspice: answers every wrdata of the deck with known_s, vector by vector."""
+
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def path(self, name):
+        return self.folder / name
+
+    def run(self, name, body, parents=None):
+        rows = []
+        pair = 0
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["sp"]:
+                points, start, stop = int(words[2]), float(words[3]), float(words[4])
+                frequencies = np.linspace(start, stop, points)
+            elif words[:1] == ["wrdata"]:
+                for freq in frequencies:
+                    s = known_s(pair, freq)
+                    values = [s[int(vector[2]) - 1, int(vector[4]) - 1] for vector in words[2:]]
+                    numbers = [freq] + [part for value in values for part in (value.real, value.imag)]
+                    rows.append(" ".join(f"{number:.12e}" for number in numbers))
+                pair += 1
+        (self.folder / "element.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_deck_writes_the_vectors_that_the_reader_expects(tmp_path):
+    at_freq, over_band = element.element_sweep(SweepSession(tmp_path), [(k, 127 - k) for k in range(40)], swept=32)
+    assert at_freq[9] == pytest.approx(known_s(9, 28e9), abs=1e-9)
+    assert at_freq[39] == pytest.approx(known_s(39, 28e9), abs=1e-9)
+    assert over_band[31, -1] == pytest.approx(known_s(31, 32e9), abs=1e-9)
+    s11, s21 = element.element_s(SweepSession(tmp_path), [(1, 2), (3, 4)])
+    assert s21 == pytest.approx([known_s(0, 28e9)[1, 0], known_s(1, 28e9)[1, 0]], abs=1e-9)
