@@ -22,10 +22,8 @@ from pathlib import Path
 import numpy as np
 
 from . import trim
+from .piload import FREQ, Q_IND, pi_impedance, reflection
 
-FREQ = 28e9
-Z0 = 50.0
-Q_IND = 15.0
 CS_RATIO = 8.0
 RESONANCE = (2.0, 4.0)
 MAX_GAP_DEG = 2.0
@@ -44,43 +42,8 @@ def _positive(name, value):
 
 
 # ---------------------------------------------------------------------------
-# Pi load, equation (3.3) with loss
+# Phase coverage
 # ---------------------------------------------------------------------------
-
-def pi_impedance(c1, c2, l1, cs=np.inf, freq=FREQ, q_ind=Q_IND, q_var=np.inf, q_c2=None,
-                 c_p=0.0, c_q=0.0, c_l=0.0, r_p=np.inf, r_q=np.inf):
-    """Z_T of C1 at the port, then L1 and Cs in series to C2.
-
-    Each varactor is a capacitance with a parallel loss w C / Q: q_var for C1, and for C2
-    too unless q_c2 is given. c_p, c_q and c_l are lossless wire loads on the port, the C2
-    node and the node between L1 and Cs; r_p and r_q are the bias feeds, returned to RF ground.
-    """
-    _positive("l1", l1)
-    if not float(cs) > 0:
-        raise SizingError(f"cs must be positive, got {cs}")
-    _positive("freq", freq)
-    c1 = np.asarray(c1, float)
-    c2 = np.asarray(c2, float)
-    if np.any(~np.isfinite(c1)) or np.any(c1 <= 0) or np.any(~np.isfinite(c2)) or np.any(c2 <= 0):
-        raise SizingError("c1 and c2 must be finite and positive")
-    q1 = np.asarray(q_var, float)
-    q2 = q1 if q_c2 is None else np.asarray(q_c2, float)
-    if np.any(~(q1 > 0)) or np.any(~(q2 > 0)):
-        raise SizingError("varactor Q must be positive")
-    if min(c_p, c_q, c_l) < 0 or not min(r_p, r_q) > 0:
-        raise SizingError("wire loads must not be negative and feeds must be positive")
-    omega = 2 * np.pi * freq
-    y1 = omega * c1 * (1 / q1 + 1j) + 1j * omega * c_p + 1 / r_p
-    y2 = omega * c2 * (1 / q2 + 1j) + 1j * omega * c_q + 1 / r_q
-    z_branch = 1 / (1j * omega * c_l + 1 / (1 / y2 - 1j / (omega * cs)))
-    z_series = omega * l1 * (1 / q_ind + 1j) + z_branch
-    return 1 / (y1 + 1 / z_series)
-
-
-def reflection(impedance, z0=Z0):
-    impedance = np.asarray(impedance, complex)
-    return (impedance - z0) / (impedance + z0)
-
 
 def phase_floor(gamma, max_gap_deg=MAX_GAP_DEG):
     """Highest |Gamma| floor whose points still cover 360 degrees of phase.

@@ -4,25 +4,14 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import sizing
 from .measure import STATES, STEP_DEG, db20, wrap_deg
+from .piload import FREQ, Z0, pi_reflection
 
 CODES = 128
-FREQ = 28e9
-Z0 = 50.0
-Q_IND = 15.0
 
 
 class GridError(ValueError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Pi-load reflection, equation (3.3) with loss
-# ---------------------------------------------------------------------------
-
-def pi_reflection(c1, c2, l1, freq=FREQ, q_var=np.inf, q_ind=Q_IND, z0=Z0):
-    return sizing.reflection(sizing.pi_impedance(c1, c2, l1, freq=freq, q_ind=q_ind, q_var=q_var), z0)
 
 
 # ---------------------------------------------------------------------------

@@ -1,41 +1,10 @@
 # ============================================================================
-# test_sizing.py  Pi load equation, phase floor and sizing search
+# test_sizing.py  Phase floor, sizing search and per-code tables
 # ============================================================================
 import numpy as np
 import pytest
 
 from pudrin import sizing
-
-
-# ---------------------------------------------------------------------------
-# Lossless case worked by hand
-# ---------------------------------------------------------------------------
-# L1 400 pH, C1 100 fF, C2 50 fF at 28 GHz:
-#   w^2 L1 C2 = 0.61902, (C1 + C2) - w^2 L1 C1 C2 = 88.098 fF
-#   X_T = -(1 - 0.61902) / (w 88.098 fF) = -24.581 ohm
-#   angle(Gamma_T) = 180 - 2 atan(X_T / 50) = 232.36 deg = -127.64 deg
-
-def test_lossless_impedance_by_hand():
-    z = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_ind=np.inf)
-    assert z.real == pytest.approx(0.0, abs=1e-9)
-    assert z.imag == pytest.approx(-24.581, abs=0.01)
-
-
-def test_lossless_reflection_by_hand():
-    gamma = sizing.reflection(sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_ind=np.inf))
-    assert abs(gamma) == pytest.approx(1.0, abs=1e-12)
-    assert np.degrees(np.angle(gamma)) == pytest.approx(-127.64, abs=0.02)
-
-
-def test_large_cs_leaves_equation_unchanged():
-    plain = sizing.pi_impedance(100e-15, 50e-15, 400e-12)
-    blocked = sizing.pi_impedance(100e-15, 50e-15, 400e-12, cs=1e-6)
-    assert blocked == pytest.approx(plain, rel=1e-6)
-
-
-def test_inductor_loss_lowers_gamma():
-    gamma = sizing.reflection(sizing.pi_impedance(100e-15, 50e-15, 400e-12))
-    assert 0.5 < abs(gamma) < 0.99
 
 
 # ---------------------------------------------------------------------------
@@ -92,68 +61,14 @@ def test_bad_varactor_range_raises(cmin, cmax):
         sizing.size_load(cmin, cmax, steps=2)
 
 
-def test_negative_inductance_raises():
-    with pytest.raises(sizing.SizingError):
-        sizing.pi_impedance(100e-15, 50e-15, -400e-12)
-
-
 def test_empty_gamma_raises():
     with pytest.raises(sizing.SizingError):
         sizing.phase_floor([])
 
 
 # ---------------------------------------------------------------------------
-# Wire loads, feeds and per-code tables
+# Per-code tables
 # ---------------------------------------------------------------------------
-
-def admittance(z):
-    return 1 / np.asarray(z, complex)
-
-
-def test_port_wire_load_adds_to_c1():
-    plain = sizing.pi_impedance(110e-15, 50e-15, 400e-12, q_ind=np.inf)
-    wired = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_ind=np.inf, c_p=10e-15)
-    assert wired == pytest.approx(plain, rel=1e-12)
-
-
-def test_c2_wire_load_adds_to_c2():
-    plain = sizing.pi_impedance(100e-15, 56e-15, 400e-12, q_ind=np.inf)
-    wired = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_ind=np.inf, c_q=6e-15)
-    assert wired == pytest.approx(plain, rel=1e-12)
-
-
-def test_middle_wire_load_by_hand():
-    # Lossless, Cs open to DC only: Z_branch = 1 / (jwCl + 1 / (1/(jwC2) + 1/(jwCs)))
-    omega = 2 * np.pi * sizing.FREQ
-    c1, c2, cs, cl, l1 = 100e-15, 50e-15, 400e-15, 5e-15, 400e-12
-    series = c2 * cs / (c2 + cs) + cl
-    y = 1j * omega * c1 + 1 / (1j * omega * l1 + 1 / (1j * omega * series))
-    z = sizing.pi_impedance(c1, c2, l1, cs, q_ind=np.inf, c_l=cl)
-    assert z == pytest.approx(1 / y, rel=1e-12)
-
-
-def test_feed_adds_its_conductance_at_the_port():
-    plain = sizing.pi_impedance(100e-15, 50e-15, 400e-12)
-    fed = sizing.pi_impedance(100e-15, 50e-15, 400e-12, r_p=2000.0)
-    assert (admittance(fed) - admittance(plain)) == pytest.approx(1 / 2000.0, rel=1e-9)
-
-
-def test_c2_feed_and_q_act_on_c2_alone():
-    # A feed across C2 with R = Q / (w C2) is the same loss as a C2 of that Q.
-    omega = 2 * np.pi * sizing.FREQ
-    by_feed = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_var=np.inf, r_q=5 / (omega * 50e-15))
-    by_q = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_var=np.inf, q_c2=5.0)
-    assert by_feed == pytest.approx(by_q, rel=1e-12)
-    both = sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_var=5.0)
-    assert both == pytest.approx(sizing.pi_impedance(100e-15, 50e-15, 400e-12, q_var=5.0, q_c2=5.0), rel=1e-12)
-    assert abs(both - by_q) > 1.0
-
-
-@pytest.mark.parametrize("keyword", [dict(c_p=-1e-15), dict(r_q=0.0), dict(q_var=0.0), dict(q_c2=-3.0)])
-def test_bad_loads_raise(keyword):
-    with pytest.raises(sizing.SizingError):
-        sizing.pi_impedance(100e-15, 50e-15, 400e-12, **keyword)
-
 
 def test_code_table_lands_on_each_code():
     # Tap k sits at k/128 x 0.46 x 1.2 V; C falls 10 fF a volt, Q rises 10 a volt.

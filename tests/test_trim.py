@@ -5,15 +5,13 @@ import numpy as np
 import pytest
 import skrf
 
-from pudrin import measure, trim
-
-OMEGA = 2 * np.pi * trim.FREQ
+from pudrin import measure, piload, trim
 
 
 def pi_grid(c1_min=112e-15, c2_min=42e-15, ratio=3.0, l1=534e-12, q_var=25.0):
     """Load grid of a ratio-3 varactor pair; w^2 L1 C2,max is 2.1, so the resonance is inside the C2 range."""
     codes = np.linspace(1, ratio, trim.CODES)
-    return trim.pi_reflection(c1_min * codes[:, None], c2_min * codes[None, :], l1, q_var=q_var)
+    return piload.pi_reflection(c1_min * codes[:, None], c2_min * codes[None, :], l1, q_var=q_var)
 
 
 def hybrid(isolation_db=None, gain=1.0):
@@ -37,14 +35,6 @@ def best_window_floor(s21, window_db, tolerance_deg, step_db=0.05):
                    for k in range(measure.STATES)):
                 return floor
     return -np.inf
-
-
-def test_lossless_load_is_on_unit_circle():
-    gamma = trim.pi_reflection(100e-15, 80e-15, 300e-12, q_var=np.inf, q_ind=np.inf)
-    assert abs(gamma) == pytest.approx(1.0, abs=1e-12)
-    # hand check: Y = jwC1 + jwC2 / (1 - w^2 L1 C2)
-    y = 1j * OMEGA * 100e-15 + 1j * OMEGA * 80e-15 / (1 - OMEGA**2 * 300e-12 * 80e-15)
-    assert gamma == pytest.approx((1 - 50 * y) / (1 + 50 * y), abs=1e-12)
 
 
 def test_pi_grid_covers_full_circle():
