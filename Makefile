@@ -16,15 +16,21 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# element at typical: grid, trim, 32 states and their Touchstone files
-run: venv
-	$(PYTHON) -m pudrin.element --local build/run/tt --corner tt
+# element at typical through the sign-off tool: grid, trim, 32 states and their Touchstone files
+# in build/run/spec/element/tt; the log is followed because signoff sim prints only at the end
+RUN     := build/run
+RUN_DIR := $(RUN)/spec/element/tt
+
+run: venv extract
+	@rm -rf $(RUN) $(RUN).log
+	@signoff sim signoff/pudrin.toml element --corner tt --samples 0 --out $(RUN) >$(RUN).log 2>&1 & sim=$$!; \
+	  tail -F -n +1 --pid=$$sim $(RUN_DIR)/command.log 2>/dev/null | grep --line-buffered '^element: '; \
+	  wait $$sim; status=$$?; cat $(RUN).log; exit $$status
 
 # nominal code table from the typical trim of the circuits at COMMIT
 COMMIT ?= $(shell git rev-parse --short HEAD)
-nominal: venv
-	$(PYTHON) -m pudrin.element --local build/run/tt --corner tt
-	$(PYTHON) -m pudrin.nominal build/run/tt --corner tt --commit $(COMMIT)
+nominal: run
+	$(PYTHON) -m pudrin.nominal $(RUN_DIR) --corner tt --commit $(COMMIT)
 
 # shortest benches at the crossing corners, outside CI, into doc/crossings.md
 crossings: venv

@@ -36,6 +36,8 @@ def check_corner(corner):
     return corner
 
 
+# Headers are written here only where signoff sim cannot serve: the crossings, whose corners lie
+# outside the lock, and design runs that give a bench options of its own (p1db --dwell-scale).
 def header(corner, seed=None):
     """Model libraries, temperature and supply of one corner, written as the sign-off tool writes them."""
     check_corner(corner)
