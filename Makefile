@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: venv run nominal crossings gds extract plots test pytest signoff pending clean
+.PHONY: venv run nominal crossings gds extract plots datasheet-plots test pytest signoff pending clean
 
 venv: $(VENV)/ready
 
@@ -49,6 +49,10 @@ build/gds/%.gds: layout/%.py
 # pictures of the drawn leaves in doc/, from the GDS just built
 plots: gds
 	$(PYTHON_EXE) doc/plot_layout.py pi_core drv_core
+
+# datasheet plots in doc/ from the run folders that signoff run signoff/pudrin.toml leaves
+datasheet-plots: venv
+	$(PYTHON) doc/plot_datasheet.py
 
 # pi_core as signed off: Magic's extraction with each varactor unit's fingers merged
 extract: gds venv

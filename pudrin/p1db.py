@@ -126,12 +126,8 @@ class CompressedAtFirst(measure.MeasureError):
     pass
 
 
-def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
-    """Gain at every level, P1dB, and the peak Vce and least base current at P1dB.
-
-    The first `small` levels give the small-signal gain. The swing and the base current are read
-    over every level's window and interpolated to the input power of 1 dB compression.
-    """
+def curve(rows, levels, dwell_scale=1):
+    """Available input power (dBm), gain (dB), peak Vce and least base current in every level's read window."""
     time = rows[:, 0]
     starts, stops = windows(levels, dwell_scale)
     gain, pin, swing, base = [], [], [], []
@@ -144,7 +140,16 @@ def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
         swing.append(rows[inside, 3:5].max())
         # averaged over whole cycles, since the instantaneous base current is mostly capacitive
         base.append(min(measure.window_mean(time, rows[:, column], FREQ, start, stop) for column in (5, 6)))
-    pin, gain = np.array(pin), np.array(gain)
+    return np.array(pin), np.array(gain), np.array(swing), np.array(base)
+
+
+def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
+    """Gain at every level, P1dB, and the peak Vce and least base current at P1dB.
+
+    The first `small` levels give the small-signal gain. The swing and the base current are read
+    over every level's window and interpolated to the input power of 1 dB compression.
+    """
+    pin, gain, swing, base = curve(rows, levels, dwell_scale)
     if np.mean(gain[:small]) - gain[-1] < 1.0:
         raise NotCompressed(f"not compressed by 1 dB at {pin[-1]:.1f} dBm in")
     if np.mean(gain[:small]) - gain[small] >= 1.0:
