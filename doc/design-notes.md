@@ -382,3 +382,68 @@ extracted core). The figure agrees within 0.03 dB at slow_cold (-2.84 against -2
 0.18 dB at fast_hot (-0.12 against 0.06 dBm). Single states move more at fast_hot, by up to
 0.76 dB in the state (48, 36), where self-heating lifts their compression point, and peak Vce
 reads 1.835 V against 1.80 V.
+
+## 6 Model, logic and flow
+
+Figures in this section come from design runs of `pudrin.model --local` at tt on commits
+1f7a8fa to 4fae851 of 2026-12-21, each on the extracted core, unless another run is named.
+"Agreement" is the largest difference over the 32 states of the nominal table between the
+model and the whole element on transistors.
+
+**The varactor table was taken at the wrong vmid.** With the core characterised at vmid = 0.600 V,
+the model's loads missed the element's by 0.35 dB and 2.5 degrees. Cause: vmid sits at 0.602 V
+in the element, and at the steep part of C(V) the varactor moves by about 1 fF a millivolt. Fix:
+the bench reads vmid and the DAC step from its own operating point of dac7 and vmid, and
+characterises the core there.
+
+**Polynomial tables missed the varactor's knee.** A Chebyshev fit of C and R of degree 6 to 14
+over the tap range left the element 0.14 to 1.28 dB and 2 to 10 degrees off. Fix: a Catmull-Rom
+spline through 17 points, evenly spaced over the 128 codes, written as one analog function of the
+Verilog-A source. Through 33 points it gains under 0.06 dB and 0.5 degrees.
+
+**Both loads couple through the shared vmid net.** Taken as separate one-ports at p and q, the
+loads left 0.17 dB and 1.5 degrees of disagreement in place of 0.02 dB and 0.12 degrees. Cause:
+each array's gate sits on vmid, whose two RF returns of 4.9 pF still leave about 1.2 ohm in
+common to the four arrays. Fix: the model holds the varactor as a gate branch to a shared vmid node
+and a junction branch to ground, and the C2 side as the same device with 0.59 fF and 2.74 fF more
+wiring, which the extraction shows constant over the taps.
+
+**The driver's states saw no input.** The first compiled model gave a flat 15.9 dB through the
+driver. Cause: the analog block assigned the input wave after the pole states that use it, so
+the states were driven by its initial zero. Fix: each port's wave is solved before the states
+that it drives.
+
+**The model diverged in a transient.** A stepped tone stopped on "timestep too small" after
+0.1 ns. Causes: where the channel is off, the RF-mode network splits into a gate branch with a
+negative real part, held first as a negative series R, which alone is unstable; and a driver
+fit over 18 to 38 GHz left |S22| at 2.0 towards infinite frequency. Fix: the gate branch is a
+series R (at or above zero) and C with a parallel G, fitted over 24 to 32 GHz with the 28 GHz point
+ten times; the driver is fitted from 0.5 to 150 GHz and the bench refuses a fit whose S11 or
+S22 exceeds 1 up to 10 THz. The nodes that only capacitors reach get 1 Gohm to ground. The
+model's compression point in the state (44, 16) is then 0.85 dBm, against 0.77 dBm for the
+driver alone at the same dwell.
+
+**The model drifted away from 28 GHz.** With every branch taken at 28 GHz only, the agreement was
+0.05 dB and 0.6 degrees at 28 GHz but 1.37 dB and 10.7 degrees at 26 GHz and 0.99 dB and 6.0
+degrees at 30 GHz. The gate branch fitted over the band brought 26 GHz to 0.54 dB and 3.3 degrees
+and left 30 GHz at 0.69 dB and 6.3 degrees. Not changed further: the rows hold the model at
+28 GHz, and the sweep records the band agreement beside its figures. At slow_cold and fast_hot the
+agreement at 28 GHz was 0.13 dB and 0.69 degrees, and 0.03 dB and 0.23 degrees (`signoff sim`
+on commit 0569e19).
+
+**The trim holds only near 28 GHz.** On transistors, the 32 trimmed states at tt keep within
+3 degrees rms only from 27.75 to 28.25 GHz, with 5.3 degrees and about 1.5 dB of spread at 27.5
+and 28.5 GHz (Touchstone files of the element bench at tt, commit bce3ff9). Cause: the L1-C2
+series resonance that gives the loads their 360 degrees also gives each state its own phase
+slope. Not changed: the specification holds the element at 28 GHz, and a table trimmed for
+another channel picks other pairs.
+
+**A read let the frame shift.** A first logic testbench strobed load and read only with scan_en
+low, so a read that also shifted the frame passed. Fix: the strobes for another element keep
+scan_en high, which catches a shift on read or on load.
+
+**Extraction in the timing session left the timer unannotated.** The flow's own timing script
+extracted the routed design with OpenRCX inside the session and found 1,768 drivers without
+parasitics, which makes the slack optimistic; scaling RC before extraction changed nothing. Fix:
+the script extracts, scales RC by 1.11 at slow and 0.89 at fast, writes the SPEF and reads it
+back.
