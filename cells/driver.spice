@@ -20,9 +20,9 @@ xrf1   r1   f1   vss rppd w=1u l=0.45u           $ 185 ohm feed, 274 ohm to b1 a
 xrs1   m1   b1   vss rppd w=4u l=0.53u           $ 52 ohm series base resistor, holds mu above 1 at fast_hot
 
 * stage 1 load and interstage
-xl1    vdd  c1   ind_q15 l=335p                  $ resonates the collector node of Q1
+xl1    vdd  c1   ind_q15 l=365p                  $ resonates the collector node of Q1 with the smaller xc12
 xrp1   vdd  c1   vss rppd w=1u l=2.7u            $ 770 ohm shunt load, trades gain for mu and stage-1 swing
-xc12   c1   m2   cap_cmim w=5.55u l=5.55u        $ 46 fF series arm to Q2
+xc12   c1   m2   cap_cmim w=4.9u l=4.9u          $ 36 fF series arm to Q2, less drive into Q2 at fast_hot for a lower peak Vce
 xlb2   m2   f2   ind_q15 l=285p                  $ shunt arm at the base of Q2
 xcf2   f2   vss  cap_cmim w=25u l=25u            $ 0.94 pF RF return for xlb2
 xrf2   r2   f2   vss rppd w=1u l=0.55u           $ 211 ohm feed, 280 ohm to b2 at wcs

@@ -17,9 +17,10 @@ SMALL_DBM = [-36.0]
 # sweep in steps of 2 dB serves them all. A state that it leaves short of 1 dB of compression, or
 # compressed by 1 dB already at its first level, is swept again above or below. Each second sweep
 # overlaps the first by two levels, because a state that compresses by 1 dB right at the edge
-# reads on either side of it from one run to the next.
+# reads on either side of it from one run to the next. The states whose loads expand hold their
+# gain until about -3 dBm in at tt, so the upper sweep runs to +1 dBm.
 SWEEP_DBM = np.arange(-23.0, -10.5, 2.0)
-HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
+HIGH_DBM = np.arange(-13.0, 1.5, 2.0)
 LOW_DBM = np.arange(-31.0, -18.5, 2.0)
 # the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
 # 1.2 ns, and each later step of 2 dB for 0.19 ns before its read. A dwell scale stretches both
