@@ -447,3 +447,21 @@ extracted the routed design with OpenRCX inside the session and found 1,768 driv
 parasitics, which makes the slack optimistic; scaling RC before extraction changed nothing. Fix:
 the script extracts, scales RC by 1.11 at slow and 0.89 at fast, writes the SPEF and reads it
 back.
+
+**The third load line met the swing budget at fast_hot but not the expanding states at tt.**
+The interstage was retuned (xc12 from 46 to 36 fF, the stage-1 load from 335 to 365 pH), which
+unloads stage 1 from Q2's input: at slow_cold the compression ahead of Q2 falls from 0.65 to
+0.38 dB of the 1 dB. On the extracted core, peak Vce at P1dB at fast_hot reads 1.776 V, and
+1.794 V with four times the dwell (1.835 V before), and OP1dB at slow_cold rises from -2.81 to
+-2.52 dBm (design runs of p1db on 1b89fa9 with the change as an uncommitted deck). The states
+(48, 36) and (41, 13) at tt, whose loads expand, still reach 1 dB of compression only at +6.0 and
++6.3 dBm out, with 2.02 and 2.05 V on the collector, and the first of them now compresses past the
+bench's upper sweep, which ran to -3 dBm in. Fix: the change is kept, and the upper sweep runs to
++1 dBm in. The expanding states stay open. Analysis of the driver alone (design runs of
+`pudrin.driver_p1db` on about 40 decks): at fast_hot Q2 sets the compression alone and is not
+saturated, so its current swing at compression is fixed by the device and the collector swing
+scales with the load line, while at slow_cold part of the compression lies ahead of Q2 and the
+output-referred point also scales with the load line. The stage-2 inductor from 220 to 200 pH cost
+0.84 dB at slow_cold for 59 mV at fast_hot, and 10 % more Ic2 gave 0.5 dB at slow_cold but takes
+Ic2 to 5.36 mA at fast_hot, over the 5 mA budget. In the expanding states the collector swing is
+set by how far the loads hold the element's gain up, which no load line of the driver changes.
