@@ -44,3 +44,18 @@ def test_figures_refuse_a_short_table():
 def test_session_needs_the_model_bench_folder(tmp_path):
     with pytest.raises(sweep.SimulationError, match="model bench"):
         sweep.session_of(tmp_path, "tt")
+
+
+def test_agreement_read_from_the_model_bench(tmp_path):
+    lines = ["gain_err_26ghz_db = 0.5", "phase_err_26ghz_deg = 3.2", "gain_err_27ghz_db = 0.2",
+             "phase_err_27ghz_deg = 1.8", "gain_err_29ghz_db = 0.25", "phase_err_29ghz_deg = 2.4",
+             "gain_err_30ghz_db = 0.7", "phase_err_30ghz_deg = 6.3", "gain_err_db = 0.07", "phase_err_deg = 0.79"]
+    (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
+    agreement = sweep.agreement_of(tmp_path)
+    assert agreement[28] == (0.07, 0.79) and agreement[30] == (0.7, 6.3) and agreement[26] == (0.5, 3.2)
+
+
+def test_agreement_missing_figure_fails(tmp_path):
+    (tmp_path / "command.log").write_text("gain_err_db = 0.07\nphase_err_deg = 0.79\n")
+    with pytest.raises(sweep.SimulationError):
+        sweep.agreement_of(tmp_path)
