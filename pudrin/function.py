@@ -13,9 +13,12 @@ from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
 # Wake-up runs load two entries, change the state twice while disabled, then enable at the first.
-# Step runs are enabled from the start and step through half the states each, so that no run
-# of the bench is much longer than a wake-up run.
+# Each wake-up is split into runs that read the first and the second half of its windows, each with the final
+# window, since the tone windows take most of a run's time points and one run of all of them took
+# 14.9 minutes at tt in CI. Step runs are enabled from the start and step through half the states
+# each.
 WAKE_RUNS = [(0, 16), (16, 0)]
+WAKE_PARTS = 2
 STEP_RUNS = [STATES[:4], STATES[4:]]
 DWELL = 200e-9
 ENABLE_AFTER = 100e-9
@@ -46,11 +49,16 @@ EDGE = 100e-12
 BITS = element.BITS
 
 
-def wake_plan(entries, first, other):
-    """Scan stimulus, enable and the wake-up windows of a run that wakes the element at `first`."""
+def wake_plan(entries, first, other, part=0, parts=WAKE_PARTS):
+    """Scan stimulus, enable and the wake-up windows of one part of the runs that wake the element at `first`.
+
+    Part k of n reads the k-th of n runs of the windows before the final one, and the final one.
+    """
+    if not 0 <= part < parts:
+        raise SimulationError(f"part {part} of {parts} does not exist")
     waves, events = scan.stimulus(entries, 0, [other, first, first, first], dwell=DWELL)
     enable = events["update1"] + ENABLE_AFTER
-    wake = enable + WAKE_WINDOWS
+    wake = enable + np.append(np.array_split(WAKE_WINDOWS[:-1], parts)[part], WAKE_WINDOWS[-1])
     if wake[-1] + WAKE_WINDOW > events["stop"]:
         raise SimulationError("the wake-up windows run past the end of the run")
     return waves, events, enable, [(start, WAKE_WINDOW) for start in wake]
@@ -126,17 +134,20 @@ def transient_deck(session, plan, name, vvp, reltol):
 def transients(session, table, wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
     """Wake-up and step runs, all at once, each loading its own entries.
 
-    Returns, for every wake run, the windows' S21 and their times after enable, and for every step
-    run the S21 of its states.
+    Returns, for every wake-up, the windows' times after enable and their S21 each divided by the
+    final window of its own run, ending in the final window at 1; and for every step run the S21
+    of its states.
     """
     if sum(step_runs, []) != STATES:
         raise SimulationError("the step runs must hold the stepped states once each, in order")
     vvp = build_logic(session)
     plans, decks = [], []
     for index, (first, other) in enumerate(wake_runs):
-        plan = wake_plan([(state, *table[state]) for state in (first, other)], first, other)
-        plans.append(plan)
-        decks.append((f"wake{index}", transient_deck(session, plan, f"wake{index}", vvp, WAKE_RELTOL), PARENTS))
+        for part in range(WAKE_PARTS):
+            plan = wake_plan([(state, *table[state]) for state in (first, other)], first, other, part)
+            plans.append(plan)
+            name = f"wake{index}_{part}"
+            decks.append((name, transient_deck(session, plan, name, vvp, WAKE_RELTOL), PARENTS))
     for index, states in enumerate(step_runs):
         plan = step_plan([(state, *table[state]) for state in states], states)
         plans.append(plan)
@@ -153,7 +164,22 @@ def transients(session, table, wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
             results.append((np.array([start for start, _ in windows]) - enable, s21))
         else:
             results.append(np.array([window_s21(rows, start, length) for start, length in windows]))
-    return results[:len(wake_runs)], results[len(wake_runs):]
+    split = len(wake_runs) * WAKE_PARTS
+    wakes = [join_parts(results[first:first + WAKE_PARTS]) for first in range(0, split, WAKE_PARTS)]
+    return wakes, results[split:]
+
+
+def join_parts(parts):
+    """One wake-up from its runs: each run's windows over its own final window, then the final at 1."""
+    finals = [times[-1] for times, _ in parts]
+    if not np.allclose(finals, finals[0], rtol=1e-9, atol=0):
+        raise SimulationError("the runs of one wake-up end on different final windows")
+    times = np.concatenate([times[:-1] for times, _ in parts] + [[finals[0]]])
+    ratios = np.concatenate([s21[:-1] / s21[-1] for _, s21 in parts] + [[1.0 + 0j]])
+    order = np.argsort(times, kind="stable")
+    if np.any(np.diff(times[order]) <= 0):
+        raise SimulationError("two runs of one wake-up read the same window")
+    return times[order], ratios[order]
 
 
 def measure_amplitude():

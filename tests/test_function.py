@@ -13,14 +13,38 @@ ENTRIES = [(0, 65, 35), (16, 32, 57)]
 
 
 def test_wake_windows_every_10_ns_then_final():
-    _, events, enable, windows = function.wake_plan(ENTRIES, 0, 16)
-    after = np.array([start for start, _ in windows]) - enable
-    assert np.allclose(after[:-1], np.arange(10, 201, 10) * 1e-9)
-    assert after[-1] == pytest.approx(490e-9)
-    assert all(length == function.WAKE_WINDOW for _, length in windows)
-    # enabled only after the second change of state
-    assert enable == pytest.approx(events["update1"] + 100e-9)
-    assert windows[-1][0] + windows[-1][1] <= events["stop"]
+    read = []
+    for part in range(function.WAKE_PARTS):
+        _, events, enable, windows = function.wake_plan(ENTRIES, 0, 16, part)
+        after = np.array([start for start, _ in windows]) - enable
+        assert after[-1] == pytest.approx(490e-9)
+        read += list(after[:-1])
+        assert all(length == function.WAKE_WINDOW for _, length in windows)
+        # enabled only after the second change of state
+        assert enable == pytest.approx(events["update1"] + 100e-9)
+        assert windows[-1][0] + windows[-1][1] <= events["stop"]
+    assert np.allclose(sorted(read), np.arange(10, 201, 10) * 1e-9)
+
+
+def test_wake_plan_refuses_a_part_that_does_not_exist():
+    with pytest.raises(function.SimulationError):
+        function.wake_plan(ENTRIES, 0, 16, function.WAKE_PARTS)
+
+
+def test_join_parts_normalises_each_run_by_its_own_final():
+    first = (np.array([10e-9, 30e-9, 490e-9]), np.array([2.0, 4.0, 4.0]))
+    second = (np.array([20e-9, 40e-9, 490e-9]), np.array([1j, 2j, 2j]))
+    times, ratios = function.join_parts([first, second])
+    assert np.allclose(times, [10e-9, 20e-9, 30e-9, 40e-9, 490e-9])
+    assert np.allclose(ratios, [0.5, 0.5, 1.0, 1.0, 1.0])
+
+
+def test_join_parts_refuses_mismatched_or_repeated_windows():
+    first = (np.array([10e-9, 490e-9]), np.array([1.0, 1.0]))
+    with pytest.raises(function.SimulationError):
+        function.join_parts([first, (np.array([20e-9, 480e-9]), np.array([1.0, 1.0]))])
+    with pytest.raises(function.SimulationError):
+        function.join_parts([first, (np.array([10e-9, 490e-9]), np.array([1.0, 1.0]))])
 
 
 def test_step_windows_close_each_dwell():
