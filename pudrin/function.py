@@ -13,10 +13,10 @@ from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
 # Wake-up runs load two entries, change the state twice while disabled, then enable at the first.
-# Each wake-up is split into runs that read the first and the second half of its windows, each with the final
-# window, since the tone windows take most of a run's time points and one run of all of them took
-# 14.9 minutes at tt in CI. Step runs are enabled from the start and step through half the states
-# each.
+# Each wake-up is split into runs that read the first and the second half of its windows, each
+# with the final window, since the tone windows take most of a run's time points and one run of
+# all of them took 14.9 minutes at tt in CI. Step runs are enabled from the start and step
+# through half the states each.
 WAKE_RUNS = [(0, 16), (16, 0)]
 WAKE_PARTS = 2
 STEP_RUNS = [STATES[:4], STATES[4:]]
