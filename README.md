@@ -7,13 +7,15 @@ follows it. The varactors are arrays of the kit's rfnmos units, simulated in the
 (rfmode=1), whose channel and substrate loss hold their Q at 28 GHz to 2 to 9. Two 7-bit rppd string DACs set the varactors, a constant-gm bias with power-down feeds the
 driver, and a SystemVerilog table loaded by scan maps the 5-bit phase word to the two codes. Every
 part is trimmed: a Python procedure picks the 32 code pairs from a simulated 128 x 128 grid, so that
-each state sits on its 11.25 degree step and the gain holds within 1 dB across the states.
+each state sits on its 11.25 degree step and the gain holds within 1 dB across the states. A
+Verilog-A model of the element, built from block runs at each corner, serves system simulation,
+and the datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
  phase[4:0], update ─┐
- scan frames ───────► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
+ scan in and out ───► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
                                    ──c2[6:0]──► dac7 ──t2──┤  (2 kohm to each C2 node)
  en ──► vmid ─────────────────────────────────────vm─────┤  (far terminal of every varactor)
                          ┌─ thru ─► pi_load A (C1 ─ L1 + Cs ─ C2) ◄┤
@@ -26,42 +28,44 @@ each state sits on its 11.25 degree step and the gain holds within 1 dB across t
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit c0a38f8 of 2026-12-21 (8 cores, 26 minutes in all, the
+clean-clone run of `.ci/run` on commit cf40a29 of 2026-12-21 (8 cores, 30 minutes in all, the
 three configurations one after the other). Every figure of the element comes from the extracted
 core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
-those three leaves are not drawn; the last column says which view of the core each figure
-comes from. The rows not measured stand in `signoff/pending`, with their
-reasons. The verdict of that run was SIGNOFF OPEN.
+those three leaves are not drawn; the last column says which view each figure comes from. In
+that run the function bench at tt passed its 15 minutes and gave no figure, so the wake-up and
+stepped-state rows hold slow_cold and fast_hot only and the run ended in SIGNOFF FAIL. The bench
+now splits each wake-up over two runs, and gave 70 ns and 8 of 8 states at tt on commit 3c9e4f2
+(`signoff sim`). The datasheet, `doc/datasheet.md`, gives every figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.98143 | deg | slow_cold | 0.43879 | 0.98143 | met on the schematic | extracted |
-| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.54264 | deg | tt sample 2 | 0.42262 | 0.54264 | met on the schematic | extracted |
-| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74906 | dB | fast_hot | 0.72958 | 0.74906 | met on the schematic | extracted |
-| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.73953 | dB | tt sample 2 | 0.72343 | 0.73953 | met on the schematic | extracted |
-| S21 in every state, extracted core | at least 3 | 4.0713 | dB | slow_cold | 4.0713 | 15.032 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -2.8118 | dBm | slow_cold | -2.8118 | 1.1221 | met on the schematic | extracted |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 | 80 | ns | slow_cold | 60 | 80 | met on the schematic | extracted |
-| Enabled supply current | at most 15 | 10.232 | mA | tt | 10.232 | 10.232 | met on the schematic | extracted |
+| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.98244 | deg | slow_cold | 0.48596 | 0.98244 | met on the schematic | extracted |
+| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.53574 | deg | tt sample 2 | 0.44048 | 0.53574 | met on the schematic | extracted |
+| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.73911 | dB | tt | 0.68603 | 0.73911 | met on the schematic | extracted |
+| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74097 | dB | tt sample 3 | 0.7234 | 0.74097 | met on the schematic | extracted |
+| S21 in every state, extracted core | at least 3 | 4.1011 | dB | slow_cold | 4.1011 | 14.532 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -2.5237 | dBm | slow_cold | -2.5237 | 1.1593 | met on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 |  | ns |  |  |  | not measured | not measured in this run |
+| Enabled supply current | at most 15 | 10.231 | mA | tt | 10.231 | 10.231 | met on the schematic | extracted |
 | Power-down supply current | at most 10 | 2.5647 | uA | fast_hot | 2.5647 | 2.5647 | met on the schematic | extracted |
-| Wake-up within 50 ns | at most 50 | 80 | ns | slow_cold | 60 | 80 | missed on the schematic (stretch) | extracted |
-| S11 in every state after extraction | at most -10 | -14.417 | dB | slow_cold | -15.462 | -14.417 | met on the schematic (stretch) | extracted |
-| RMS phase error with the nominal table, before trim | no limit | 0.43873 | deg | tt | 0.43873 | 90.15 | measured on the schematic (stretch) | extracted |
-| Gain spread with the nominal table, before trim | no limit | 0.7331 | dB | tt | 0.7331 | 4.7098 | measured on the schematic (stretch) | extracted |
-| Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
-| Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
+| Wake-up within 50 ns | at most 50 |  | ns |  |  |  | not measured (stretch) | not measured in this run |
+| S11 in every state after extraction | at most -10 | -14.392 | dB | slow_cold | -15.037 | -14.392 | met on the schematic (stretch) | extracted |
+| RMS phase error with the nominal table, before trim | no limit | 0.4692 | deg | tt | 0.4692 | 90.08 | measured on the schematic (stretch) | extracted |
+| Gain spread with the nominal table, before trim | no limit | 0.7413 | dB | tt | 0.7413 | 4.7171 | measured on the schematic (stretch) | extracted |
+| Stepped states that the whole circuit applies, typical | at least 8 |  |  |  |  |  | not measured | not measured in this run |
+| Stepped states that the whole circuit applies, every corner | at least 8 |  |  |  |  |  | not measured | not measured in this run |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
 | Phase margin of the VBE/R feedback loop of the bias | at least 45 | 67.039 | deg | fast_hot | 67.039 | 87.8 | met on the schematic | extracted |
-| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8002 | mA | slow_cold | 1.8002 | 4.5186 | met on the schematic | extracted |
+| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8 | mA | slow_cold | 1.8 | 4.517 | met on the schematic | extracted |
 | Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.1264 | mA | slow_cold | 4.1264 | 4.9036 | met on the schematic | extracted |
-| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 |  | dB |  |  |  | not measured | not simulated |
-| Model against extracted transistors, largest phase difference over 32 states | at most 2 |  | deg |  |  |  | not measured | not simulated |
-| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured | not simulated |
-| Output bits unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | not simulated |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | not simulated |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | not simulated |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured | not simulated |
+| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 | 0.070915 | dB | tt | 0.070915 | 0.070915 | met on the schematic | model against extracted |
+| Model against extracted transistors, largest phase difference over 32 states | at most 2 | 0.78296 | deg | tt | 0.78296 | 0.78296 | met on the schematic | model against extracted |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 3.7432 | ns | tt | 3.7432 | 3.7432 | met | routed logic |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.0683 | ns | tt | 0.0683 | 0.0683 | met | routed logic |
+| Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
 
 The two drawn leaves are judged alone in the same run, on their extracted netlists, and both
 ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault caught by LVS).
@@ -69,20 +73,18 @@ ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
 | `pi_core` | RMS phase error of the RTPS alone after its own trim | at most 3 deg | 1.03 deg | slow_cold |
-| `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -1.79 dBm | slow_cold |
+| `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -1.58 dBm | slow_cold |
 
-The least S21 over the 32 trimmed states at each corner, from the same run, is given below.
+The four planted faults were all caught in that run: the layout fault by LVS, the bias without
+its start-up by `startup_stage1`, the crossed DAC bits at the top level by the model's phase
+agreement (`model_phase`), and a read addressed by the phase word by the logic testbench.
 
-| Corner | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| S21 min (dB), extracted core | 10.30 | 4.07 | 15.03 |
-| S21 min (dB), schematic with estimated wire loads, clean-clone run of 9a08712 | 12.26 | 7.45 | 15.69 |
-
-The nominal table is the trim of the typical element on the extracted core, so the figures
-before trim read the trimmed figures at tt and show what the trim buys elsewhere: 90 degrees rms
-and 4.7 dB of spread at the worst corner. The drawn core, the schematic runs it replaced and the
-design runs behind each change are in `doc/design-notes.md`. The crossings of the specification's
-ranges in `doc/crossings.md` were run on the schematic of commit cdd0a0e, before the core was drawn.
+The nominal table is the trim of the typical element on the extracted core of commit 3f71254,
+before the last retune of the driver's interstage, so the figures before trim read close to the
+trimmed ones at tt (0.47 degrees rms) and show what the trim buys elsewhere: 90 degrees rms and
+4.7 dB of spread at the worst corner. The drawn core, the model and the design runs behind each
+change are in `doc/design-notes.md`. The crossings of the specification's ranges in
+`doc/crossings.md` were run on the schematic of commit cdd0a0e, before the core was drawn.
 
 ## Layout
 
@@ -100,7 +102,9 @@ amplifier device. The pictures below are written by `doc/plot_layout.py` from th
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
-Verilog 13, KLayout with its Python module and Python 3.11. There are three configurations:
+Verilog 13, OpenVAF, KLayout with its Python module, Yosys, OpenROAD with the OpenROAD flow scripts
+(`FLOW_HOME`, by default `/opt/orfs/flow`) and Python 3.11 with numpy, scipy, scikit-rf and
+matplotlib. There are three configurations:
 `signoff/pudrin.toml` judges every row of the element, and `signoff/pi_core.toml` and
 `signoff/drv_core.toml` judge the two drawn leaves alone (DRC, LVS, extraction and one row each).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While rows
@@ -112,10 +116,11 @@ Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make run` | The element at typical: tap sweep, the 128 x 128 load grid, the trim, and the 32 states printed and written as Touchstone files in `build/run/tt/`, with one progress line a step |
+| `make run` | The element at typical through `signoff sim`: tap sweep, the 128 x 128 load grid, the trim, and the 32 states printed and written as Touchstone files (S11, S21, S12 and S22 from 24 to 32 GHz) in `build/run/spec/element/tt/`, with one progress line a step |
 | `make test` | Draws both leaves (`make gds`) and extracts them (`make extract`), runs pytest, then `signoff run` whole on the three configurations, then prints the list of open items |
 
-`.ci/run` installs what the project uses (a Python venv from `requirements.txt`) and calls `make test`.
+`.ci/run` installs what the project uses (a Python venv from `requirements.txt`), checks the tools
+above and calls `make test`.
 Two more targets are run by hand, outside CI, and their results are committed.
 
 | Command | What it does |
@@ -123,6 +128,9 @@ Two more targets are run by hand, outside CI, and their results are committed.
 | `make nominal COMMIT=<hash>` | Runs the element at typical and writes `pudrin/nominal_table.csv`, the nominal code table that the figures before trim, `function` and `p1db` use |
 | `make crossings COMMIT=<hash>` | Runs the shortest bench of every block at the crossings of the specification's ranges and writes `doc/crossings.md` |
 | `make plots` | Draws both leaves and writes their pictures `doc/pi_core.png` and `doc/drv_core.png` |
+| `make datasheet-plots` | Writes the datasheet's plots of the states, the band and the compression from the last `signoff run signoff/pudrin.toml` |
+| `make sweep COMMIT=<hash>` | Builds the model at typical and runs the 32 states from 26 to 30 GHz on it, into `doc/sweep.md` and `doc/sweep.png` |
+| `make flow` | Runs `pudrin_ctrl` through the stock OpenROAD flow into `build/flow` and times it at slow and fast |
 
 ## Files
 
@@ -130,9 +138,11 @@ Two more targets are run by hand, outside CI, and their results are committed.
 |---|---|
 | `cells/` | One SPICE subcircuit a block: the leaves `pi_core`, `drv_core`, `dac7`, `bias`, `vmid`, the parents `pi_load`, `rtps`, `driver`, `pudrin`, and the lumped `ind_q15` and `hybrid` |
 | `layout/` | One klayout.db script a drawn leaf, `pi_core.py` and `drv_core.py`, run by `make gds` into `build/gds/` |
-| `rtl/` | `pudrin_ctrl.sv`, the phase table and its scan loader |
-| `benches/` | Plain ngspice decks `varactor`, `idd`, `startup`, `stability`, and the element netlist with its code sources |
-| `pudrin/` | Trim, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, and the command benches `element`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db` |
+| `rtl/` | `pudrin_ctrl.sv`, the phase table and its scan loader with read-back |
+| `model/` | `pudrin.va`, the Verilog-A model of the element, compiled by OpenVAF |
+| `flow/` | The OpenROAD flow's design configuration, constraints and timing script of `pudrin_ctrl` |
+| `benches/` | Plain ngspice decks `varactor`, `idd`, `startup`, `stability`, the element netlist with its code sources, and the SystemVerilog testbenches of the logic |
+| `pudrin/` | Trim, the Pi-load equations, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, the model's sweep, the datasheet curves, and the command benches `element`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db`, `model`, `logic`, `flow` |
 | `signoff/` | The three configurations, their locked limits and the open items |
-| `tests/` | pytest tests of the trim, the measurements, the tap reads, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge, the extracted pi_core's unit and the driver's compression bench, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design notes, the review table, the crossings, the run times, the pictures of the drawn leaves and their script |
+| `tests/` | pytest tests of the trim, the Pi-load equations, the measurements, the tap reads, the Touchstone files, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge, the extracted pi_core's unit, the driver's compression bench, the model's reductions, the sweep, the logic and flow benches' readers and the datasheet curves, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The datasheet, design notes, the review table, the crossings, the sweep, the run times, and the plots with their scripts |

@@ -16,7 +16,7 @@ runs from 1.2 V plus or minus 5 % between -40 and 85 C and draws about 10 mA whe
 
 ```
  phase[4:0], update ─┐
- scan frames ───────► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
+ scan in and out ───► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
                                    ──c2[6:0]──► dac7 ──t2──┤  (2 kohm to each C2 node)
  en ──► vmid ─────────────────────────────────────vm─────┤  (far terminal of every varactor)
                          ┌─ thru ─► pi_load A (C1 ─ L1 + Cs ─ C2) ◄┤
