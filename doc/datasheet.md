@@ -34,7 +34,7 @@ The analog element is the subcircuit `pudrin` in `cells/pudrin.spice`. Its ports
 |---|---|---|
 | `rfin` | input | RF input, 50 ohm, AC-coupled by a 2 pF cap_cmim |
 | `rfout` | output | RF output, 50 ohm, AC-coupled |
-| `en` | input | Enable, active high; low opens every supply path and clamps the bases |
+| `en` | input | Enable, active high. Low opens every supply path and clamps the bases |
 | `d1_0` to `d1_6` | input | C1 code, from `c1[6:0]` of the logic |
 | `d2_0` to `d2_6` | input | C2 code, from `c2[6:0]` of the logic |
 | `vdd` | supply | 1.2 V plus or minus 5 % |
@@ -45,8 +45,8 @@ The control logic is the module `pudrin_ctrl` in `rtl/pudrin_ctrl.sv`, with the 
 
 | Port | Direction | Description |
 |---|---|---|
-| `clk` | input | 100 MHz clock; every input is sampled on its rising edge |
-| `rst_n` | input | Asynchronous reset, active low; clears the table, the frame and the codes |
+| `clk` | input | 100 MHz clock, whose rising edge samples every input |
+| `rst_n` | input | Asynchronous reset, active low, which clears the table, the frame and the codes |
 | `scan_en` | input | Shifts `scan_in` into the frame, one bit a clock, MSB first |
 | `scan_in` | input | Serial frame data |
 | `load` | input | One-clock strobe: writes the frame's codes into the entry of its state |
@@ -70,8 +70,8 @@ shifted in MSB first, whose fields are given below.
 
 A write is 22 clocks with `scan_en` high and a clock with `load` high. A read-back is a frame with
 the element and state fields (its codes are ignored), a clock with `read` high, and 22 clocks with
-`scan_en` high that shift the frame out on `scan_out` with the entry's codes in its code fields;
-the next frame can be shifted in during the same 22 clocks. The frame does not shift while `load`
+`scan_en` high that shift the frame out on `scan_out` with the entry's codes in its code fields.
+The next frame can be shifted in during the same 22 clocks. The frame does not shift while `load`
 or `read` is high. A frame for another element leaves the table alone and is not changed by a read,
 so eight elements can share one scan line and one loader, each answering only its own address. The
 codes on `c1` and `c2` change only on `update`, so an entry can be rewritten while it is applied.
@@ -324,10 +324,12 @@ with the whole extracted element on transistors at the 32 states of the nominal 
 model is used as follows.
 
 ```
-.include pudrin_model.spice                     * written by the model bench, one a corner
-n1 rfin rfout pudrin_card code1=44 code2=16     * state 0 of the nominal table
+* pudrin_model.spice is written by the model bench, one for each corner
+* pudrin.osdi comes from: openvaf model/pudrin.va -o pudrin.osdi
+.include pudrin_model.spice
+n1 rfin rfout pudrin_card code1=44 code2=16
 .control
-pre_osdi pudrin.osdi                            * openvaf model/pudrin.va -o pudrin.osdi
+pre_osdi pudrin.osdi
 .endc
 ```
 
@@ -344,7 +346,7 @@ settling after enable. Its agreement with the transistors is given below.
 
 The model meets its rows (0.5 dB and 2 degrees) at 28 GHz at every corner, and holds within
 about 0.3 dB and 2.5 degrees from 27 to 29 GHz. Only its gate branches are fitted over
-the band; the junction branches, Cs and the RF returns are taken at 28 GHz, so its errors grow
+the band. The junction branches, Cs and the RF returns are taken at 28 GHz, so its errors grow
 towards 26 and 30 GHz.
 
 ## 13 Layout
@@ -367,9 +369,9 @@ The items below stay open, and `signoff/pending` lists the first.
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Peak Vce of Q2 at P1dB | 2.05 V at tt in the state (41, 13), 2.02 V in (48, 36); 1.794 V at fast_hot with four times the dwell | The load line is chosen for 1.8 V at fast_hot, which the third load line meets. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
-| Wake-up within 50 ns (stretch) | 90 ns at slow_cold | Missed; the tap nodes and the bias set 70 to 90 ns |
+| Peak Vce of Q2 at P1dB | 2.05 V at tt in the state (41, 13) and 2.02 V in (48, 36), 1.794 V at fast_hot with four times the dwell | The load line is chosen for 1.8 V at fast_hot, which the third load line meets. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Wake-up within 50 ns (stretch) | 90 ns at slow_cold | Missed. The tap nodes and the bias set 70 to 90 ns |
 | Band | 27.75 to 28.25 GHz within 3 degrees rms | A channel away from 28 GHz needs its own trimmed table |
-| Wire resistance | not extracted | The extraction holds capacitance only, as the kit notes direct, so the vmid mesh and the RF straps add series resistance that no figure holds |
+| Wire resistance | not extracted | The extraction holds capacitance only, so the vmid mesh and the RF straps add series resistance that no figure holds |
 | Crossings | schematic of cdd0a0e | The shortest benches at the crossings of the specification's ranges (`doc/crossings.md`) were run on the schematic before the core was drawn, and not again since |
 | Final-test trim | not simulated | The sequence of section 6 was not simulated as a whole |
