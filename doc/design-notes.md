@@ -465,3 +465,12 @@ output-referred point also scales with the load line. The stage-2 inductor from 
 0.84 dB at slow_cold for 59 mV at fast_hot, and 10 % more Ic2 gave 0.5 dB at slow_cold but takes
 Ic2 to 5.36 mA at fast_hot, over the 5 mA budget. In the expanding states the collector swing is
 set by how far the loads hold the element's gain up, which no load line of the driver changes.
+
+**The function bench passed 15 minutes at tt in CI.** In the clean-clone run of cf40a29 its wake-up
+runs at tt took 14.9 minutes, and the bench was stopped at 15 minutes as its last small-signal
+deck finished, so the wake-up and stepped-state rows had no figure at tt. Cause: the model, logic
+and flow benches now share the 8 cores with it, and each wake-up run read all 21 tone windows,
+which take most of its time points. Fix: each wake-up is split into two runs, one over the windows
+from 10 to 100 ns and one over those from 110 to 200 ns, each with the final window, and each
+window is taken against the final window of its own run. The bench then took 4.1 minutes at tt
+on an idle machine and gave the same wake-up within one window (`signoff sim` on 3c9e4f2).
