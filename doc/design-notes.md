@@ -473,4 +473,4 @@ and flow benches now share the 8 cores with it, and each wake-up run read all 21
 which take most of its time points. Fix: each wake-up is split into two runs, one over the windows
 from 10 to 100 ns and one over those from 110 to 200 ns, each with the final window, and each
 window is taken against the final window of its own run. The bench then took 4.1 minutes at tt
-on an idle machine and gave the same wake-up within one window (`signoff sim` on 3c9e4f2).
+on an idle machine and read a wake-up of 70 ns there (`signoff sim` on 3c9e4f2).
