@@ -13,12 +13,12 @@ from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
 # Wake-up runs load two entries, change the state twice while disabled, then enable at the first.
-# Each wake-up is split into runs that read the first and the second half of its windows, each
-# with the final window, since the tone windows take most of a run's time points and one run of
-# all of them took 14.9 minutes at tt in CI. Step runs are enabled from the start and step
-# through half the states each.
+# A wake-up can be split into runs over parts of its windows, each with the final window. One run
+# each serves: split in two, the runs took fewer points each but, with more processes sharing the
+# cores of CI, no less time. Step runs are enabled from the start and step through half the
+# states each.
 WAKE_RUNS = [(0, 16), (16, 0)]
-WAKE_PARTS = 2
+WAKE_PARTS = 1
 STEP_RUNS = [STATES[:4], STATES[4:]]
 DWELL = 200e-9
 ENABLE_AFTER = 100e-9
@@ -34,6 +34,7 @@ WAKE_READ = 3 / FREQ
 # gear damps a 28 GHz tone unless it takes about 80 points a period; trapezoidal
 # integration holds the amplitude within 0.05 dB at about 55
 METHOD = "trap"
+# KLU solves the element's matrix about 10 % faster than the default solver, with the same figures.
 # A tone window is limited by the truncation error. The step runs keep reltol 1e-4, since at 3e-4
 # the stepped states moved by up to 3.2 degrees against small-signal. Wake-up is a ratio to a window
 # of the same run, so its runs take 3e-4 and 30 % fewer points.
@@ -125,7 +126,7 @@ def transient_deck(session, plan, name, vvp, reltol):
             "rsrc src rfin 50", "rterm rfout 0 50",
             element.top_instance(),
             ".save v(src) v(rfout)",
-            f".options method={METHOD} reltol={reltol:g}",
+            f".options method={METHOD} reltol={reltol:g} klu",
             f".tran {1 / FREQ / 20:.4g} {events['stop']:.12g} 0 5n",
             ".control", "run", "set wr_singlescale", f"wrdata {name}.txt v(src) v(rfout)",
             "rusage trantime accept rejected", ".endc"])

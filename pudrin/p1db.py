@@ -18,9 +18,11 @@ SMALL_DBM = [-36.0]
 # compressed by 1 dB already at its first level, is swept again above or below. Each second sweep
 # overlaps the first by two levels, because a state that compresses by 1 dB right at the edge
 # reads on either side of it from one run to the next. The states whose loads expand hold their
-# gain until about -3 dBm in at tt, so the upper sweep runs to +1 dBm.
+# gain until about -3 dBm in at tt, so a state still short of 1 dB after the upper sweep is swept
+# once more, to +1 dBm; the heavily driven levels cost time, so only that state takes them.
 SWEEP_DBM = np.arange(-23.0, -10.5, 2.0)
-HIGH_DBM = np.arange(-13.0, 1.5, 2.0)
+HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
+HIGHER_DBM = np.arange(-5.0, 1.5, 2.0)
 LOW_DBM = np.arange(-31.0, -18.5, 2.0)
 # the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
 # 1.2 ns, and each later step of 2 dB for 0.19 ns before its read. A dwell scale stretches both
@@ -115,6 +117,8 @@ def tone(name, levels, probes, dwell_scale=1):
 def deck(c1, c2, name, levels, dwell_scale=1):
     return "\n".join([
         f".param c1code={c1} c2code={c2}",
+        # KLU solves the element's matrix about 10 % faster than the default solver
+        ".options klu",
         "vdd vdd 0 {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
         *tone(name, levels, PROBES, dwell_scale)])
 
@@ -178,7 +182,10 @@ def sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
 
 
 def run(session, report=print, states=None, dwell_scale=1, jobs=None):
-    """Every state at once over one sweep, and again above or below it where the sweep missed."""
+    """Every state at once over one sweep, and again above or below it where the sweep missed.
+
+    A state still short of 1 dB of compression after the upper sweep is swept a third time, higher.
+    """
     states = judged_states() if states is None else states
     first = np.concatenate([SMALL_DBM, SWEEP_DBM])
     results = sweep(session, states, [first] * len(states), dwell_scale=dwell_scale, jobs=jobs)
@@ -186,11 +193,21 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=None):
     if again:
         levels = [np.concatenate([SMALL_DBM, HIGH_DBM if isinstance(results[k], NotCompressed) else LOW_DBM])
                   for k in again]
+        higher = []
         for k, result in zip(again, sweep(session, [states[k] for k in again], levels, tag="_again",
                                           dwell_scale=dwell_scale, jobs=jobs)):
-            if isinstance(result, Exception):
+            if isinstance(result, NotCompressed) and isinstance(results[k], NotCompressed):
+                higher.append(k)
+            elif isinstance(result, Exception):
                 raise result
             results[k] = result
+        if higher:
+            levels = [np.concatenate([SMALL_DBM, HIGHER_DBM])] * len(higher)
+            for k, result in zip(higher, sweep(session, [states[k] for k in higher], levels, tag="_higher",
+                                               dwell_scale=dwell_scale, jobs=jobs)):
+                if isinstance(result, Exception):
+                    raise result
+                results[k] = result
 
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
     for (c1, c2), figures in zip(states, results):

@@ -143,3 +143,34 @@ def test_amplitude_steps_follow_the_dwell_scale():
     long = p1db.amplitude_pwl(LEVELS, dwell_scale=4).split()
     assert float(long[2]) == pytest.approx(4 * float(short[2]))
     assert long[1::2] == short[1::2]
+
+
+def test_run_sweeps_a_state_a_third_time_higher(monkeypatch):
+    calls = []
+
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
+        calls.append((tag, list(states), [float(level[-1]) for level in levels]))
+        results = []
+        for state, level in zip(states, levels):
+            if state == (48, 36) and level[-1] < 0:
+                results.append(p1db.NotCompressed("short"))
+            else:
+                results.append({"op1db_dbm": 1.0 if state == (48, 36) else 2.0, "ip1db_dbm": -10.0,
+                                "gain_db": 11.0, "vce_peak_v": 1.5, "ib_min_ua": 3.0})
+        return results
+
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    worst = p1db.run(None, report=lambda line: None, states=[(0, 0), (48, 36)])
+    assert [tag for tag, _, _ in calls] == ["", "_again", "_higher"]
+    assert calls[1][1] == [(48, 36)] and calls[2][1] == [(48, 36)]
+    assert calls[1][2][0] == p1db.HIGH_DBM[-1] and calls[2][2][0] == p1db.HIGHER_DBM[-1]
+    assert worst["op1db_dbm"] == 1.0
+
+
+def test_run_fails_when_the_third_sweep_misses_too(monkeypatch):
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
+        return [p1db.NotCompressed("short") for _ in states]
+
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    with pytest.raises(p1db.NotCompressed):
+        p1db.run(None, report=lambda line: None, states=[(0, 0)])

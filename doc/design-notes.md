@@ -469,8 +469,12 @@ set by how far the loads hold the element's gain up, which no load line of the d
 **The function bench passed 15 minutes at tt in CI.** In the clean-clone run of cf40a29 its wake-up
 runs at tt took 14.9 minutes, and the bench was stopped at 15 minutes as its last small-signal
 deck finished, so the wake-up and stepped-state rows had no figure at tt. Cause: the model, logic
-and flow benches now share the 8 cores with it, and each wake-up run read all 21 tone windows,
-which take most of its time points. Fix: each wake-up is split into two runs, one over the windows
-from 10 to 100 ns and one over those from 110 to 200 ns, each with the final window, and each
-window is taken against the final window of its own run. The bench then took 4.1 minutes at tt
-on an idle machine and read a wake-up of 70 ns there (`signoff sim` on 3c9e4f2).
+and flow benches now share the 8 cores, and the benches that follow the element's runs (function
+and p1db at three corners, with six ngspice processes a run) load them about 3.6 times over.
+First fix, not kept: each wake-up split into two runs over halves of its windows. Each run took
+4.1 minutes on an idle machine (`signoff sim` on 3c9e4f2), but in the clean-clone run of 79fea86
+the wake-up runs at tt took 14.2 to over 15 minutes, because the extra processes shared the same
+cores, and p1db at slow_cold, whose upper sweep now reached +1 dBm, passed its 15 minutes too.
+Fix: one run a wake-up again; the function and p1db decks solve with KLU, about 10 % faster with
+the same figures (design runs of the function bench at tt, 2026-12-21); and p1db sweeps to +1 dBm only a state that its
+upper sweep to -3 dBm leaves short of compression, which is the state (48, 36) at tt.
