@@ -34,9 +34,10 @@ core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, wi
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
 those three leaves are not drawn; the last column says which view each figure comes from. In
 that run the function bench at tt passed its 15 minutes and gave no figure, so the wake-up and
-stepped-state rows hold slow_cold and fast_hot only and the run ended in SIGNOFF FAIL. The bench
-now splits each wake-up over two runs, and gave 70 ns and 8 of 8 states at tt on commit 3c9e4f2
-(`signoff sim`). The datasheet, `doc/datasheet.md`, gives every figure with its conditions.
+stepped-state rows hold slow_cold and fast_hot only and the run ended in SIGNOFF FAIL. The
+function and p1db decks now solve with KLU, and p1db sweeps to +1 dBm only the state that needs
+it (`doc/design-notes.md`, section 6). The function bench then gave 70 ns and 8 of 8 states at tt
+on commit cc7ac5d (`signoff sim`). The datasheet, `doc/datasheet.md`, gives every figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|

@@ -268,7 +268,7 @@ The figures are given below.
 
 | Corner | Wake-up (ns) | Stepped states within 1 dB and 3 deg | Run |
 |---|---|---|---|
-| tt | 70 | 8 of 8 | `signoff sim` of the function bench on commit 3c9e4f2 |
+| tt | 70 | 8 of 8 | `signoff sim` of the function bench on commit cc7ac5d |
 | slow_cold | 90 | 8 of 8 | clean-clone run of cf40a29 |
 | fast_hot | 70 | 8 of 8 | clean-clone run of cf40a29 |
 
