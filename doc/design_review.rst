@@ -171,8 +171,10 @@ form as section 1.
        (tt, commit 3f71254, beside two element runs): 6.3 and 6.5 minutes for the wake-up
        runs and 7.1 minutes for the step run. The step run is split in two, so the bench
        runs four ngspice processes at once, and the wake-up runs set its time.
-     - ``doc/run-times.md`` from the clean-clone run of c0a38f8: ``function`` took 12.0 to
-       13.0 minutes, the longest run of CI
+     - ``doc/run-times.md`` from the clean-clone run of 4d58c86: ``function`` took 10.3 to
+       11.4 minutes, the longest run of CI. With the model, logic and flow benches added, the
+       runs of cf40a29 and 79fea86 passed 15 minutes at tt; the fix is in the design notes,
+       section 6
    * - D5
      - signoff supplies ``bias`` and drops a deck's own copy, and the VBE/R loop runs
        through inner nodes, so a Tian probe in a renamed copy would not see a halved

@@ -28,16 +28,14 @@ and the datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit cf40a29 of 2026-12-21 (8 cores, 30 minutes in all, the
+clean-clone run of `.ci/run` on commit 4d58c86 of 2026-12-21 (8 cores, 25 minutes in all, the
 three configurations one after the other). Every figure of the element comes from the extracted
 core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
-those three leaves are not drawn; the last column says which view each figure comes from. In
-that run the function bench at tt passed its 15 minutes and gave no figure, so the wake-up and
-stepped-state rows hold slow_cold and fast_hot only and the run ended in SIGNOFF FAIL. The
-function and p1db decks now solve with KLU, and p1db sweeps to +1 dBm only the state that needs
-it (`doc/design-notes.md`, section 6). The function bench then gave 70 ns and 8 of 8 states at tt
-on commit cc7ac5d (`signoff sim`). The datasheet, `doc/datasheet.md`, gives every figure with its conditions.
+those three leaves are not drawn; the last column says which view each figure comes from. The
+verdict of that run was SIGNOFF PASS, and `signoff/pending` holds one item of the plan, the peak
+collector swing at P1dB. The datasheet, `doc/datasheet.md`, gives every figure with its
+conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -46,16 +44,16 @@ on commit cc7ac5d (`signoff sim`). The datasheet, `doc/datasheet.md`, gives ever
 | Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.73911 | dB | tt | 0.68603 | 0.73911 | met on the schematic | extracted |
 | Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74097 | dB | tt sample 3 | 0.7234 | 0.74097 | met on the schematic | extracted |
 | S21 in every state, extracted core | at least 3 | 4.1011 | dB | slow_cold | 4.1011 | 14.532 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -2.5237 | dBm | slow_cold | -2.5237 | 1.1593 | met on the schematic | extracted |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 |  | ns |  |  |  | not measured | not measured in this run |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -2.5242 | dBm | slow_cold | -2.5242 | 1.1605 | met on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 | 90 | ns | slow_cold | 70 | 90 | met on the schematic | extracted |
 | Enabled supply current | at most 15 | 10.231 | mA | tt | 10.231 | 10.231 | met on the schematic | extracted |
 | Power-down supply current | at most 10 | 2.5647 | uA | fast_hot | 2.5647 | 2.5647 | met on the schematic | extracted |
-| Wake-up within 50 ns | at most 50 |  | ns |  |  |  | not measured (stretch) | not measured in this run |
+| Wake-up within 50 ns | at most 50 | 90 | ns | slow_cold | 70 | 90 | missed on the schematic (stretch) | extracted |
 | S11 in every state after extraction | at most -10 | -14.392 | dB | slow_cold | -15.037 | -14.392 | met on the schematic (stretch) | extracted |
 | RMS phase error with the nominal table, before trim | no limit | 0.4692 | deg | tt | 0.4692 | 90.08 | measured on the schematic (stretch) | extracted |
 | Gain spread with the nominal table, before trim | no limit | 0.7413 | dB | tt | 0.7413 | 4.7171 | measured on the schematic (stretch) | extracted |
-| Stepped states that the whole circuit applies, typical | at least 8 |  |  |  |  |  | not measured | not measured in this run |
-| Stepped states that the whole circuit applies, every corner | at least 8 |  |  |  |  |  | not measured | not measured in this run |
+| Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
+| Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
 | Phase margin of the VBE/R feedback loop of the bias | at least 45 | 67.039 | deg | fast_hot | 67.039 | 87.8 | met on the schematic | extracted |
 | Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8 | mA | slow_cold | 1.8 | 4.517 | met on the schematic | extracted |

@@ -89,8 +89,9 @@ samples with fixed seeds at typical. The corners are listed below.
 
 ## 5 Electrical characteristics
 
-The figures below come from the clean-clone run of `.ci/run` on commit cf40a29 of 2026-12-21,
-except the wake-up and the stepped states at tt, which come from the run named in section 10. Every
+The figures below come from the clean-clone run of `.ci/run` on commit 4d58c86 of 2026-12-21,
+which ended in SIGNOFF PASS. The sections that follow quote the run of cf40a29 where their plots
+come from it, with the same circuits and the same row figures within 0.002 dB. Every
 figure of the element was simulated with the drawn core extracted (`pi_core` on its merged
 extraction, `drv_core` as Magic extracts it) and with the DACs, vmid and the bias on their
 schematics. The column "Worst" gives the worst corner or sample, and the limits are the
@@ -268,9 +269,9 @@ The figures are given below.
 
 | Corner | Wake-up (ns) | Stepped states within 1 dB and 3 deg | Run |
 |---|---|---|---|
-| tt | 70 | 8 of 8 | `signoff sim` of the function bench on commit cc7ac5d |
-| slow_cold | 90 | 8 of 8 | clean-clone run of cf40a29 |
-| fast_hot | 70 | 8 of 8 | clean-clone run of cf40a29 |
+| tt | 70 | 8 of 8 | clean-clone run of 4d58c86 |
+| slow_cold | 90 | 8 of 8 | clean-clone run of 4d58c86 |
+| fast_hot | 70 | 8 of 8 | clean-clone run of 4d58c86 |
 
 The windows read every 10 ns, so a figure is an upper bound to within 10 ns. At tt the window
 60 ns after the enable to state 0 reads 3.0 degrees from the last one, at the edge of the
