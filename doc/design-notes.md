@@ -456,8 +456,9 @@ unloads stage 1 from Q2's input: at slow_cold the compression ahead of Q2 falls 
 -2.52 dBm (design runs of p1db on 1b89fa9 with the change as an uncommitted deck). The states
 (48, 36) and (41, 13) at tt, whose loads expand, still reach 1 dB of compression only at +6.0 and
 +6.3 dBm out, with 2.02 and 2.05 V on the collector, and the first of them now compresses past the
-bench's upper sweep, which ran to -3 dBm in. Fix: the change is kept, and the upper sweep runs to
-+1 dBm in. The expanding states stay open. Analysis of the driver alone (design runs of
+bench's upper sweep, which ran to -3 dBm in. Fix: the change is kept, and a state that the upper
+sweep leaves short of compression is swept once more, to +1 dBm in (the last entry of this
+section). The expanding states stay open. Analysis of the driver alone (design runs of
 `pudrin.driver_p1db` on about 40 decks): at fast_hot Q2 sets the compression alone and is not
 saturated, so its current swing at compression is fixed by the device and the collector swing
 scales with the load line, while at slow_cold part of the compression lies ahead of Q2 and the
@@ -475,6 +476,8 @@ First fix, not kept: each wake-up split into two runs over halves of its windows
 4.1 minutes on an idle machine (`signoff sim` on 3c9e4f2), but in the clean-clone run of 79fea86
 the wake-up runs at tt took 14.2 to over 15 minutes, because the extra processes shared the same
 cores, and p1db at slow_cold, whose upper sweep now reached +1 dBm, passed its 15 minutes too.
-Fix: one run a wake-up again; the function and p1db decks solve with KLU, about 10 % faster with
-the same figures (design runs of the function bench at tt, 2026-12-21); and p1db sweeps to +1 dBm only a state that its
-upper sweep to -3 dBm leaves short of compression, which is the state (48, 36) at tt.
+Fix: one run a wake-up again; the function and p1db decks solve with KLU, which made the
+function runs about 10 % faster with the same figures (design runs of the function bench at tt,
+2026-12-21); and p1db sweeps to +1 dBm only a state that its upper sweep to -3 dBm leaves short of
+compression, which is the state (48, 36) at tt. The function runs then took 10.3 to 11.4 minutes
+in the clean-clone run of 4d58c86.
