@@ -3,6 +3,7 @@
 # ============================================================================
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -376,7 +377,23 @@ def progress(step):
     print(f"element: {step}", flush=True)
 
 
-def run(session, report=print, step=progress):
+@dataclass
+class Trim:
+    """A part's trim: its taps, its load grid and four-port, the composed S21 and the 32 pairs picked."""
+    taps: np.ndarray
+    vmid: float
+    select_mv: float
+    load: np.ndarray
+    network: np.ndarray
+    composed: np.ndarray
+    pairs: list
+    floor: float
+    named: float
+    transposed: float
+
+
+def trim_part(session, step=progress):
+    """Taps, grid, four-port and the pick, all at the session's own supply and temperature."""
     taps, vmid, select_mv = tap_voltages(session)
     step(f"taps read, {taps[0, 0]:.3f} to {taps[0, -1]:.3f} V")
     load = load_grid(session, taps, vmid)
@@ -389,8 +406,15 @@ def run(session, report=print, step=progress):
     composed = trim.terminate_pair(network, load)[1]
     codes, floor = trim.pick_pairs(composed, window_db=PICK_WINDOW_DB)
     step(f"trim picked, {measure.STATES} states")
+    pairs = [tuple(map(int, pair)) for pair in codes]
+    return Trim(taps, vmid, select_mv, load, network, composed, pairs, floor, named, transposed)
 
-    chosen = [tuple(map(int, pair)) for pair in codes]
+
+def run(session, report=print, step=progress):
+    part = trim_part(session, step)
+    taps, vmid, select_mv, composed = part.taps, part.vmid, part.select_mv, part.composed
+    floor, named, transposed = part.floor, part.named, part.transposed
+    chosen = part.pairs
     untrimmed = nominal_pairs()
     s, over_band = element_sweep(session, chosen + EXTRA_PAIRS, swept=len(chosen))
     s11, s21 = s[:, 0, 0], s[:, 1, 0]

@@ -22,11 +22,12 @@ class SimulationError(RuntimeError):
 class Session:
     """One corner or sample: the kit header, the cells, and a folder of its own for every deck."""
 
-    def __init__(self, folder, header, netlist, vdd, minutes=15):
+    def __init__(self, folder, header, netlist, vdd, minutes=15, temp=None):
         self.folder = Path(folder)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = float(vdd)
+        self.temp = None if temp is None else float(temp)
         self.minutes = minutes
         for path in (self.header, self.netlist):
             if not path.is_file():
@@ -41,6 +42,20 @@ class Session:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this through signoff") from None
 
+    def at(self, folder, vdd=None, temp=None):
+        """The same process, passives and cells at another supply or temperature, in a folder of its own.
+
+        The deck sets both after the header, whose own .temp and vdd the later lines override.
+        """
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in (".spiceinit",):
+            source = self.folder / name
+            if source.is_file() and not (folder / name).exists():
+                (folder / name).write_text(source.read_text())
+        return Session(folder, self.header, self.netlist, self.vdd if vdd is None else vdd, self.minutes,
+                       self.temp if temp is None else temp)
+
     def include(self, parents=PARENTS):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / path}"' for path in parents]
@@ -49,7 +64,8 @@ class Session:
     def write(self, name, body, parents=PARENTS):
         deck = self.folder / f"{name}.sp"
         # plain Newton never converges on the DAC decoders, so go straight to gmin stepping
-        deck.write_text(f"{name}\n{self.include(parents)}\n.param vdd={self.vdd}\n.options noopiter\n{body}\n.end\n")
+        temp = "" if self.temp is None else f".temp {self.temp:g}\n"
+        deck.write_text(f"{name}\n{self.include(parents)}\n.param vdd={self.vdd}\n{temp}.options noopiter\n{body}\n.end\n")
         return deck
 
     def check(self, deck, returncode, text):
