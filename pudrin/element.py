@@ -193,8 +193,9 @@ VMID_SOURCE = 300
 NET_WIRE = "30f"
 
 
-def grid_deck(taps, vmid):
-    """The element's own pair of loads on their shared tap and vmid nets, at every code pair.
+def grid_deck(taps, vmid, rows=range(trim.CODES), out="grid.txt"):
+    """The element's own pair of loads on their shared tap and vmid nets, at the C1 codes `rows`
+    and every C2 code.
 
     The RTPS is the first instance of pudrin, and here the only one, so its loads draw the same
     mismatch values as in the element. Its hybrid is terminated and left off the loads. The ports
@@ -206,23 +207,31 @@ def grid_deck(taps, vmid):
              "rhin hin 0 50", "rhiso hiso 0 50", "rhthru hthru 0 50", "rhcpl hcpl 0 50",
              "v1 pa t1 dc 0 ac 1 portnum 1 z0 50", "v2 pb t1 dc 0 ac 0 portnum 2 z0 50",
              ".control", "set appendwrite", "set wr_singlescale"]
-    for i in range(trim.CODES):
+    for i in rows:
         lines.append(f"alter vt1 dc = {taps[0, i]}")
         for j in range(trim.CODES):
             lines += [f"alter vt2 dc = {taps[1, j]}", f"sp lin 1 {FREQ} {FREQ}",
-                      "wrdata grid.txt s_1_1 s_1_2 s_2_1 s_2_2", "destroy all"]
+                      f"wrdata {out} s_1_1 s_1_2 s_2_1 s_2_2", "destroy all"]
     return "\n".join(lines + [".endc"])
 
 
-def load_grid(session, taps, vmid):
+def load_grid(session, taps, vmid, parts=1):
     """S-matrix of the load pair for every (C1, C2) code pair, shape (128, 128, 2, 2).
 
     Both loads share their tap and vmid nets as they do in place, so the pair carries the coupling
-    through those nets, and every grid point is a simulation of its own code pair.
+    through those nets, and every grid point is a simulation of its own code pair. With parts above
+    one, the C1 rows are shared out over that many ngspice processes run at once; their decks differ
+    only in the rows stepped, so every process draws the same mismatch values.
     """
-    session.path("grid.txt").unlink(missing_ok=True)
-    session.run("grid", grid_deck(taps, vmid), ["cells/pi_load.spice"])
-    values = complex_columns(read_rows(session.path("grid.txt"), 9))
+    if not 1 <= parts <= trim.CODES:
+        raise SimulationError(f"the grid cannot be run in {parts} parts")
+    names = ["grid"] if parts == 1 else [f"grid{part}" for part in range(parts)]
+    shares = np.array_split(np.arange(trim.CODES), parts)
+    for name in names:
+        session.path(f"{name}.txt").unlink(missing_ok=True)
+    session.run_together([(name, grid_deck(taps, vmid, rows, f"{name}.txt"), ["cells/pi_load.spice"])
+                          for name, rows in zip(names, shares)])
+    values = complex_columns(np.concatenate([read_rows(session.path(f"{name}.txt"), 9) for name in names]))
     if values.shape != (trim.CODES ** 2, 4):
         raise SimulationError(f"the grid came back {values.shape}")
     return values.reshape(trim.CODES, trim.CODES, 2, 2)
@@ -392,11 +401,11 @@ class Trim:
     transposed: float
 
 
-def trim_part(session, step=progress):
+def trim_part(session, step=progress, grid_parts=1):
     """Taps, grid, four-port and the pick, all at the session's own supply and temperature."""
     taps, vmid, select_mv = tap_voltages(session)
     step(f"taps read, {taps[0, 0]:.3f} to {taps[0, -1]:.3f} V")
-    load = load_grid(session, taps, vmid)
+    load = load_grid(session, taps, vmid, grid_parts)
     named, transposed = trim.check_grid(load[..., 0, 0])
     step(f"grid of {trim.CODES} x {trim.CODES} load pairs simulated")
     network = four_port(session)

@@ -14,6 +14,6 @@ def session_at_final_test(session):
     return session.at(session.folder / FOLDER, vdd=VDD, temp=TEMP)
 
 
-def trim_at_final_test(session, step=element.progress):
+def trim_at_final_test(session, step=element.progress, grid_parts=1):
     """The 32 code pairs that a part of the session's process carries, and the trim they came from."""
-    return element.trim_part(session_at_final_test(session), step)
+    return element.trim_part(session_at_final_test(session), step, grid_parts)

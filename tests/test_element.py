@@ -278,3 +278,12 @@ def test_deck_writes_the_vectors_that_the_reader_expects(tmp_path):
     assert over_band[31, -1] == pytest.approx(known_s(31, 32e9), abs=1e-9)
     s11, s21 = element.element_s(SweepSession(tmp_path), [(1, 2), (3, 4)])
     assert s21 == pytest.approx([known_s(0, 28e9)[1, 0], known_s(1, 28e9)[1, 0]], abs=1e-9)
+
+
+def test_grid_parts_share_the_rows_once():
+    taps = string_line()
+    shares = np.array_split(np.arange(trim.CODES), 3)
+    decks = [element.grid_deck(taps, 0.6, rows, f"grid{part}.txt") for part, rows in enumerate(shares)]
+    assert sum(deck.count("\nsp lin 1") for deck in decks) == trim.CODES ** 2
+    assert [deck.count("alter vt1") for deck in decks] == [len(rows) for rows in shares]
+    assert all(f"wrdata grid{part}.txt" in deck for part, deck in enumerate(decks))
