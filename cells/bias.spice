@@ -8,18 +8,25 @@
 * Fingers are kept to 5 um or less, because wider single fingers of the lv
 * models return wrong drain currents.
 
-.subckt bias en i1 i2 vdd vss
+.subckt bias en i1 i2 it1 it2 iv vdd vss
 
 * enable inverter
 xmpi   enb  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum logic
 xmni   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum logic
 
 * beta-multiplier core
-xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 21 uA branch, L 1 um for mirror accuracy
+xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 25 uA branch, L 1 um for mirror accuracy
 xmp2   pg   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ matches xmp1
 xmn1   n1   n1   vss  vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u             $ wide for near weak inversion, current close to PTAT
-xmn2   pg   n1   s2   vss  sg13_lv_nmos w=80u l=0.5u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u          $ K = 4
-xrs    s2   vss  vss  rppd w=1u l=11u                                                                     $ 2.9 kohm sets 21 uA at tt
+xmn2   d2   n1   s2   vss  sg13_lv_nmos w=80u l=0.5u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u          $ K = 4
+xrs    s2   vss  vss  rppd w=1u l=7.5u                                                                    $ 2.0 kohm sets 25 uA at tt
+
+* cascode of xmn2
+* Without it xmn2's drain follows vdd and its DIBL moves the core current 0.56 % per 10 mV;
+* with it 0.16 %, which the varactor taps and stage 1 both see.
+xmnc2  pg   vb   d2   vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u             $ wide, holds d2 near 0.2 V
+xmpb   vb   pg   vdd  vdd  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ 6 uA for the cascode gate
+xmnb   vb   vb   vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ narrow and long, one Vdsat above xmnc2's Vgs
 
 * start-up
 xmps   st   enb  vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ long pull-up, under 1 uA
@@ -49,6 +56,18 @@ xmpo   po   po   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 * outputs
 xmpo1  i1   pg   vdd  vdd  sg13_lv_pmos w=280u l=1u ng=56 as=52.36p ad=47.6p ps=328.7u pd=299u           $ 35 x core for 0.74 mA into Qr1
 xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=106u l=0.5u ng=22 as=19.66p ad=18.02p ps=123.8u pd=113.5u       $ 53 x copy for 0.56 mA into Qr2
+
+* varactor tuning currents
+* Each string takes 70 % core copy (super-PTAT once cascoded) and 30 % VBE/R copy (slightly
+* CTAT), so its span widens with temperature as the varactor's C(V) transition widens, 0.82
+* times at -40 C and 1.22 times at 85 C. vmid takes a larger CTAT share, which sets the slope
+* of its rppd offset. Neither depends much on vdd.
+xmpt1  it1  pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ 5 x core, 127 uA
+xmqt1  it1  po   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u         $ 5 x VBE/R copy, 55 uA
+xmpt2  it2  pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ matches xmpt1, dac 2
+xmqt2  it2  po   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u         $ matches xmqt1
+xmpv   iv   pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ vmid, 127 uA of core copy
+xmqv   iv   po   vdd  vdd  sg13_lv_pmos w=12.5u l=0.5u ng=3 as=3p ad=3p ps=18.107u pd=18.107u        $ and 68 uA of VBE/R copy, a larger share than the strings'
 
 * power-down
 xmpdg  pg   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ minimum switch

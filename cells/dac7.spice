@@ -3,7 +3,7 @@
 * ============================================================================
 * Written by cells/gen_dac7.py. Do not edit by hand, rerun the generator.
 
-.subckt dac7 d0 d1 d2 d3 d4 d5 d6 en out vdd vss
+.subckt dac7 d0 d1 d2 d3 d4 d5 d6 en out top vdd vss
 
 * ----------------------------------------------------------------------------
 * Input inverters
@@ -197,26 +197,15 @@ xg15p    g15s   b3b    vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 xg15q    g15    c3b    g15s   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; series pair, twice the nMOS
 
 * ----------------------------------------------------------------------------
-* String gate, top resistor and off clamp
+* Off clamp
 * ----------------------------------------------------------------------------
-xgate    head   enb    vdd    vdd  sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; about 70 ohm at tt, under 1.5 % of the divider
+* bias stops the string's current while en is low, so the string needs no gate
 xclamp   out    enb    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds out at vss while off
-* Top resistor, 10 units of the string's length, so the span tracks rsh
-xrh0    head  h1    vss rppd w=1u l=1u b=0
-xrh1    h1    h2    vss rppd w=1u l=1u b=0
-xrh2    h2    h3    vss rppd w=1u l=1u b=0
-xrh3    h3    h4    vss rppd w=1u l=1u b=0
-xrh4    h4    h5    vss rppd w=1u l=1u b=0
-xrh5    h5    h6    vss rppd w=1u l=1u b=0
-xrh6    h6    h7    vss rppd w=1u l=1u b=0
-xrh7    h7    h8    vss rppd w=1u l=1u b=0
-xrh8    h8    h9    vss rppd w=1u l=1u b=0
-xrh9    h9    top   vss rppd w=1u l=1u b=0
 
 * ----------------------------------------------------------------------------
 * String, 128 units from vss (tap 0) to top
 * ----------------------------------------------------------------------------
-* Units of 22.3 ohm put tap 128 at 0.46 vdd for about 200 uA at tt.
+* Units of 22.3 ohm; top takes the current from bias.
 xr0     vss   t1    vss rppd w=14.78u l=1u b=0
 xr1     t1    t2    vss rppd w=14.78u l=1u b=0
 xr2     t2    t3    vss rppd w=14.78u l=1u b=0
@@ -350,157 +339,157 @@ xr127   t127  top   vss rppd w=14.78u l=1u b=0
 * Tap switches onto 16 group buses
 * ----------------------------------------------------------------------------
 * Every bus holds one tap for every code, so no bus floats.
-* nMOS with gates at vdd pass every tap, because the top tap is 0.46 vdd.
+* nMOS with gates at vdd pass every tap, because the top tap stays under 0.7 V.
 * 18u sets the on-resistance at the top tap at slow_cold, where body
 * effect leaves the least overdrive.
-xs0      bus0   f0     vss    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs1      bus0   f1     t1     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs2      bus0   f2     t2     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs3      bus0   f3     t3     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs4      bus0   f4     t4     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs5      bus0   f5     t5     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs6      bus0   f6     t6     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs7      bus0   f7     t7     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs8      bus1   f0     t8     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs9      bus1   f1     t9     vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs10     bus1   f2     t10    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs11     bus1   f3     t11    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs12     bus1   f4     t12    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs13     bus1   f5     t13    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs14     bus1   f6     t14    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs15     bus1   f7     t15    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs16     bus2   f0     t16    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs17     bus2   f1     t17    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs18     bus2   f2     t18    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs19     bus2   f3     t19    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs20     bus2   f4     t20    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs21     bus2   f5     t21    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs22     bus2   f6     t22    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs23     bus2   f7     t23    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs24     bus3   f0     t24    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs25     bus3   f1     t25    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs26     bus3   f2     t26    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs27     bus3   f3     t27    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs28     bus3   f4     t28    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs29     bus3   f5     t29    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs30     bus3   f6     t30    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs31     bus3   f7     t31    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs32     bus4   f0     t32    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs33     bus4   f1     t33    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs34     bus4   f2     t34    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs35     bus4   f3     t35    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs36     bus4   f4     t36    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs37     bus4   f5     t37    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs38     bus4   f6     t38    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs39     bus4   f7     t39    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs40     bus5   f0     t40    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs41     bus5   f1     t41    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs42     bus5   f2     t42    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs43     bus5   f3     t43    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs44     bus5   f4     t44    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs45     bus5   f5     t45    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs46     bus5   f6     t46    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs47     bus5   f7     t47    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs48     bus6   f0     t48    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs49     bus6   f1     t49    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs50     bus6   f2     t50    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs51     bus6   f3     t51    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs52     bus6   f4     t52    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs53     bus6   f5     t53    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs54     bus6   f6     t54    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs55     bus6   f7     t55    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs56     bus7   f0     t56    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs57     bus7   f1     t57    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs58     bus7   f2     t58    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs59     bus7   f3     t59    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs60     bus7   f4     t60    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs61     bus7   f5     t61    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs62     bus7   f6     t62    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs63     bus7   f7     t63    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs64     bus8   f0     t64    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs65     bus8   f1     t65    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs66     bus8   f2     t66    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs67     bus8   f3     t67    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs68     bus8   f4     t68    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs69     bus8   f5     t69    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs70     bus8   f6     t70    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs71     bus8   f7     t71    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs72     bus9   f0     t72    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs73     bus9   f1     t73    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs74     bus9   f2     t74    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs75     bus9   f3     t75    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs76     bus9   f4     t76    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs77     bus9   f5     t77    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs78     bus9   f6     t78    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs79     bus9   f7     t79    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs80     bus10  f0     t80    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs81     bus10  f1     t81    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs82     bus10  f2     t82    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs83     bus10  f3     t83    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs84     bus10  f4     t84    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs85     bus10  f5     t85    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs86     bus10  f6     t86    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs87     bus10  f7     t87    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs88     bus11  f0     t88    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs89     bus11  f1     t89    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs90     bus11  f2     t90    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs91     bus11  f3     t91    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs92     bus11  f4     t92    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs93     bus11  f5     t93    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs94     bus11  f6     t94    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs95     bus11  f7     t95    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs96     bus12  f0     t96    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs97     bus12  f1     t97    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs98     bus12  f2     t98    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs99     bus12  f3     t99    vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs100    bus12  f4     t100   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs101    bus12  f5     t101   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs102    bus12  f6     t102   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs103    bus12  f7     t103   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs104    bus13  f0     t104   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs105    bus13  f1     t105   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs106    bus13  f2     t106   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs107    bus13  f3     t107   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs108    bus13  f4     t108   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs109    bus13  f5     t109   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs110    bus13  f6     t110   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs111    bus13  f7     t111   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs112    bus14  f0     t112   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs113    bus14  f1     t113   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs114    bus14  f2     t114   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs115    bus14  f3     t115   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs116    bus14  f4     t116   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs117    bus14  f5     t117   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs118    bus14  f6     t118   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs119    bus14  f7     t119   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs120    bus15  f0     t120   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs121    bus15  f1     t121   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs122    bus15  f2     t122   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs123    bus15  f3     t123   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs124    bus15  f4     t124   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs125    bus15  f5     t125   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs126    bus15  f6     t126   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xs127    bus15  f7     t127   vss  sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+xs0      bus0   f0     vss    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs1      bus0   f1     t1     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs2      bus0   f2     t2     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs3      bus0   f3     t3     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs4      bus0   f4     t4     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs5      bus0   f5     t5     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs6      bus0   f6     t6     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs7      bus0   f7     t7     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs8      bus1   f0     t8     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs9      bus1   f1     t9     vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs10     bus1   f2     t10    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs11     bus1   f3     t11    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs12     bus1   f4     t12    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs13     bus1   f5     t13    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs14     bus1   f6     t14    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs15     bus1   f7     t15    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs16     bus2   f0     t16    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs17     bus2   f1     t17    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs18     bus2   f2     t18    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs19     bus2   f3     t19    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs20     bus2   f4     t20    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs21     bus2   f5     t21    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs22     bus2   f6     t22    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs23     bus2   f7     t23    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs24     bus3   f0     t24    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs25     bus3   f1     t25    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs26     bus3   f2     t26    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs27     bus3   f3     t27    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs28     bus3   f4     t28    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs29     bus3   f5     t29    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs30     bus3   f6     t30    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs31     bus3   f7     t31    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs32     bus4   f0     t32    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs33     bus4   f1     t33    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs34     bus4   f2     t34    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs35     bus4   f3     t35    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs36     bus4   f4     t36    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs37     bus4   f5     t37    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs38     bus4   f6     t38    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs39     bus4   f7     t39    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs40     bus5   f0     t40    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs41     bus5   f1     t41    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs42     bus5   f2     t42    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs43     bus5   f3     t43    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs44     bus5   f4     t44    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs45     bus5   f5     t45    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs46     bus5   f6     t46    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs47     bus5   f7     t47    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs48     bus6   f0     t48    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs49     bus6   f1     t49    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs50     bus6   f2     t50    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs51     bus6   f3     t51    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs52     bus6   f4     t52    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs53     bus6   f5     t53    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs54     bus6   f6     t54    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs55     bus6   f7     t55    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs56     bus7   f0     t56    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs57     bus7   f1     t57    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs58     bus7   f2     t58    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs59     bus7   f3     t59    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs60     bus7   f4     t60    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs61     bus7   f5     t61    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs62     bus7   f6     t62    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs63     bus7   f7     t63    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs64     bus8   f0     t64    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs65     bus8   f1     t65    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs66     bus8   f2     t66    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs67     bus8   f3     t67    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs68     bus8   f4     t68    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs69     bus8   f5     t69    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs70     bus8   f6     t70    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs71     bus8   f7     t71    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs72     bus9   f0     t72    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs73     bus9   f1     t73    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs74     bus9   f2     t74    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs75     bus9   f3     t75    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs76     bus9   f4     t76    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs77     bus9   f5     t77    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs78     bus9   f6     t78    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs79     bus9   f7     t79    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs80     bus10  f0     t80    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs81     bus10  f1     t81    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs82     bus10  f2     t82    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs83     bus10  f3     t83    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs84     bus10  f4     t84    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs85     bus10  f5     t85    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs86     bus10  f6     t86    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs87     bus10  f7     t87    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs88     bus11  f0     t88    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs89     bus11  f1     t89    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs90     bus11  f2     t90    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs91     bus11  f3     t91    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs92     bus11  f4     t92    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs93     bus11  f5     t93    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs94     bus11  f6     t94    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs95     bus11  f7     t95    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs96     bus12  f0     t96    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs97     bus12  f1     t97    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs98     bus12  f2     t98    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs99     bus12  f3     t99    vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs100    bus12  f4     t100   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs101    bus12  f5     t101   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs102    bus12  f6     t102   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs103    bus12  f7     t103   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs104    bus13  f0     t104   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs105    bus13  f1     t105   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs106    bus13  f2     t106   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs107    bus13  f3     t107   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs108    bus13  f4     t108   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs109    bus13  f5     t109   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs110    bus13  f6     t110   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs111    bus13  f7     t111   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs112    bus14  f0     t112   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs113    bus14  f1     t113   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs114    bus14  f2     t114   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs115    bus14  f3     t115   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs116    bus14  f4     t116   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs117    bus14  f5     t117   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs118    bus14  f6     t118   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs119    bus14  f7     t119   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs120    bus15  f0     t120   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs121    bus15  f1     t121   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs122    bus15  f2     t122   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs123    bus15  f3     t123   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs124    bus15  f4     t124   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs125    bus15  f5     t125   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs126    bus15  f6     t126   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xs127    bus15  f7     t127   vss  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 
 * ----------------------------------------------------------------------------
 * Group switches onto out
 * ----------------------------------------------------------------------------
 * 54u nMOS, three times the tap switch for the least resistance per area.
-xw0      out    g0     bus0   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw1      out    g1     bus1   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw2      out    g2     bus2   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw3      out    g3     bus3   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw4      out    g4     bus4   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw5      out    g5     bus5   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw6      out    g6     bus6   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw7      out    g7     bus7   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw8      out    g8     bus8   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw9      out    g9     bus9   vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw10     out    g10    bus10  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw11     out    g11    bus11  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw12     out    g12    bus12  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw13     out    g13    bus13  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw14     out    g14    bus14  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
-xw15     out    g15    bus15  vss  sg13_lv_nmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
+xw0      out    g0     bus0   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw1      out    g1     bus1   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw2      out    g2     bus2   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw3      out    g3     bus3   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw4      out    g4     bus4   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw5      out    g5     bus5   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw6      out    g6     bus6   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw7      out    g7     bus7   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw8      out    g8     bus8   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw9      out    g9     bus9   vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw10     out    g10    bus10  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw11     out    g11    bus11  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw12     out    g12    bus12  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw13     out    g13    bus13  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw14     out    g14    bus14  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
+xw15     out    g15    bus15  vss  sg13_lv_nmos w=54u l=0.13u ng=12 as=11.61p ad=10.26p ps=68.16u pd=58.56u
 
 .ends dac7

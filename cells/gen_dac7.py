@@ -5,17 +5,18 @@
 import os
 import sys
 
-# String and span
-SPAN = 0.46                  # tap 128 as a fraction of vdd
-RES_LENGTH = 1.0             # um, every string and top unit
-TOP_UNITS = 10
-TOP_WIDTH = 1.0              # um
-GATE_OHM = 70.0              # string gate at tt, folded into the top resistor
+# String
+# The string is fed at its top by a PTAT current from bias and ends at vss, so every tap is
+# that current times a share of rppd and follows neither vdd nor the sheet resistance.
+# 128 units of 22.3 ohm span 0.55 V with bias's 190 uA at tt and 27 C.
+RES_LENGTH = 1.0             # um
+STRING_WIDTH = 14.78         # um
 SHEET, CONTACT, DELTA_W = 260.0, 35.0, 0.006   # rppd ohm/sq, ohm um per end, um
 
-# Selection switches
-TAP_WIDTH, TAP_FINGERS = 18, 2
-GROUP_WIDTH, GROUP_FINGERS = 54, 6
+# Selection switches, in fingers of 4.5 um: wider single fingers of the lv models return
+# wrong drain currents
+TAP_WIDTH, TAP_FINGERS = 18, 4
+GROUP_WIDTH, GROUP_FINGERS = 54, 12
 
 # Diffusion extents for as/ad/ps/pd, um
 END, SHARED = 0.34, 0.38
@@ -23,18 +24,6 @@ END, SHARED = 0.34, 0.38
 
 def unit_ohm(width):
     return SHEET * RES_LENGTH / (width + DELTA_W) + 2 * CONTACT / width
-
-
-def string_width():
-    # Every unit has the same length, so the contact share of each unit is the
-    # same and the span stays a fixed fraction of vdd over the rsh corners.
-    top_ohm = TOP_UNITS * unit_ohm(TOP_WIDTH) + GATE_OHM
-    target = top_ohm * SPAN / (1 - SPAN) / 128
-    low, high = 1.0, 100.0
-    for _ in range(60):
-        mid = (low + high) / 2
-        low, high = (mid, high) if unit_ohm(mid) > target else (low, mid)
-    return round(low, 2)
 
 
 def num(value):
@@ -80,14 +69,14 @@ def nor2(name, out, a, b, wn, wp, note):
 
 
 def build():
-    ws = string_width()
+    ws = STRING_WIDTH
     lines = [
         "* " + "=" * 76,
         "* dac7.spice  Seven-bit rppd string DAC, generated file",
         "* " + "=" * 76,
         "* Written by cells/gen_dac7.py. Do not edit by hand, rerun the generator.",
         "",
-        ".subckt dac7 d0 d1 d2 d3 d4 d5 d6 en out vdd vss",
+        ".subckt dac7 d0 d1 d2 d3 d4 d5 d6 en out top vdd vss",
     ]
 
     lines += ruled("Input inverters")
@@ -116,18 +105,12 @@ def build():
     for j in range(16):
         lines += nor2(f"g{j}", f"g{j}", f"b{j & 3}b", f"c{j >> 2}b", 1, 2, "one group gate")
 
-    lines += ruled("String gate, top resistor and off clamp")
-    lines += [mos("gate", "p", "head", "enb", "vdd", 24, 4,
-                  f"about {GATE_OHM:.0f} ohm at tt, under 1.5 % of the divider"),
-              mos("clamp", "n", "out", "enb", "vss", 1, note="holds out at vss while off")]
-    lines.append(f"* Top resistor, {TOP_UNITS} units of the string's length, so the span tracks rsh")
-    for k in range(TOP_UNITS):
-        upper = "head" if k == 0 else f"h{k}"
-        lower = "top" if k == TOP_UNITS - 1 else f"h{k + 1}"
-        lines.append(f"xrh{k:<4} {upper:<5} {lower:<5} vss rppd w={num(TOP_WIDTH)}u l={num(RES_LENGTH)}u b=0")
+    lines += ruled("Off clamp")
+    lines.append("* bias stops the string's current while en is low, so the string needs no gate")
+    lines.append(mos("clamp", "n", "out", "enb", "vss", 1, note="holds out at vss while off"))
 
     lines += ruled("String, 128 units from vss (tap 0) to top")
-    lines.append(f"* Units of {unit_ohm(ws):.1f} ohm put tap 128 at {SPAN} vdd for about 200 uA at tt.")
+    lines.append(f"* Units of {unit_ohm(ws):.1f} ohm; top takes the current from bias.")
     for i in range(128):
         lower = "vss" if i == 0 else f"t{i}"
         upper = "top" if i == 127 else f"t{i + 1}"
@@ -135,7 +118,7 @@ def build():
 
     lines += ruled("Tap switches onto 16 group buses")
     lines.append("* Every bus holds one tap for every code, so no bus floats.")
-    lines.append("* nMOS with gates at vdd pass every tap, because the top tap is 0.46 vdd.")
+    lines.append("* nMOS with gates at vdd pass every tap, because the top tap stays under 0.7 V.")
     lines.append(f"* {TAP_WIDTH}u sets the on-resistance at the top tap at slow_cold, where body")
     lines.append("* effect leaves the least overdrive.")
     for i in range(128):

@@ -8,8 +8,9 @@
 *
 * Each varactor is an array of rfnmos units of 2 fingers of 1u x 0.3u, in the
 * kit's RF mode. The RF mode adds its gate offset and bulk resistance once an
-* instance, so the array is simulated as units of the drawn size. m gives the
-* whole array one mismatch draw, which overstates its mismatch.
+* instance, so the array is simulated as units of the drawn size. With m the
+* array takes one mismatch draw, which the kit scales by 1/sqrt(m w l), so the
+* draw is the array's average over its 18 units.
 *
 * Unit at 28 GHz over taps 0 to 0.46 vdd (benches/varactor.sp):
 *   tt        C 10.8 to 3.4 fF, Q 2.2 to 8.6

@@ -15,10 +15,10 @@ xdrv  iso rfout r1 r2 vdd vss driver
 * ---------------------------------------------------------------------------
 * Tuning and bias
 * ---------------------------------------------------------------------------
-xdac1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 en t1 vdd vss dac7
-xdac2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 en t2 vdd vss dac7
+xdac1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 en t1 top1 vdd vss dac7
+xdac2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 en t2 top2 vdd vss dac7
 xvm   en vm vdd vss vmid
-xbias en r1 r2 vdd vss bias
+xbias en r1 r2 top1 top2 vm vdd vss bias
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -27,6 +27,9 @@ xbias en r1 r2 vdd vss bias
 xwt1  t1    vss cparasitic c=30f
 xwt2  t2    vss cparasitic c=30f
 xwvm  vm    vss cparasitic c=30f
+* bias to the string tops, about 150 um each
+xwtop1 top1 vss cparasitic c=15f
+xwtop2 top2 vss cparasitic c=15f
 * short RF and reference routes beside the driver
 xwiso iso   vss cparasitic c=8f
 xwr1  r1    vss cparasitic c=10f

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import kit, measure
-from .ngspice import Session, SimulationError, read_rows
+from .ngspice import BIAS, BIAS_LOADS, Session, SimulationError, read_rows
 
 CELL = "bias"
 LEAVES = ["drv_core", "bias"]
@@ -157,7 +157,7 @@ def deck(collector, name, voltage, current):
     return "\n".join([
         f".param tian_v={voltage} tian_i={current}",
         "vdd vdd 0 dc {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
-        "xbias en r1 r2 vdd 0 bias", "xdrv in out r1 r2 vdd 0 driver",
+        BIAS, *BIAS_LOADS, "xdrv in out r1 r2 vdd 0 driver",
         "xwr1 r1 0 cparasitic c=10f", "xwr2 r2 0 cparasitic c=10f",
         "rin in 0 50", "rout out 0 50",
         ".control", "set wr_singlescale", f"ac {SPAN}",

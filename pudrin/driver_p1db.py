@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import kit, measure, p1db
-from .ngspice import SimulationError, read_rows
+from .ngspice import BIAS, BIAS_LOADS, SimulationError, read_rows
 
 LEAVES = ["drv_core"]
 PARENTS = ["cells/driver.spice", "cells/bias.spice"]
@@ -30,7 +30,7 @@ def deck(name, levels, dwell_scale=1):
     """The bias with en high feeding the references, as in the element, and the driver between 50 ohm ports."""
     return "\n".join([
         "vdd vdd 0 dc {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
-        "xbias en r1 r2 vdd 0 bias", "xdrv rfin rfout r1 r2 vdd 0 driver",
+        BIAS, *BIAS_LOADS, "xdrv rfin rfout r1 r2 vdd 0 driver",
         "xwr1 r1 0 cparasitic c=10f", "xwr2 r2 0 cparasitic c=10f",
         *p1db.tone(name, levels, PROBES, dwell_scale)])
 

@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 from skrf.vectorFitting import VectorFitting
 
 from . import driver_p1db, element, kit, measure, p1db
-from .ngspice import ROOT, SimulationError, complex_columns, read_rows
+from .ngspice import BIAS, BIAS_LOADS, ROOT, SimulationError, complex_columns, read_rows
 
 FREQ = element.FREQ
 W0 = 2 * np.pi * FREQ
@@ -297,8 +297,10 @@ def agreement(model, transistors):
 
 def bias_deck():
     nodes = " ".join(f"v({STRING_NODE.format(code=code)})" for code in range(1, CODES))
-    return "\n".join(["vdd vdd 0 dc {vdd}", "ven en 0 dc {vdd}", "xdac 0 0 0 0 0 0 0 en out vdd 0 dac7",
-                      "xvm en vm vdd 0 vmid", "xwm vm 0 cparasitic c=30f", "iac 0 vm dc 0 ac 1",
+    return "\n".join(["vdd vdd 0 dc {vdd}", "ven en 0 dc {vdd}", "xbias en r1 r2 top it2 vm vdd 0 bias",
+                      "xdac 0 0 0 0 0 0 0 en out top vdd 0 dac7", "xvm en vm vdd 0 vmid", "rit2 it2 0 2.86k",
+                      # the driver's references, near their Vbe at the bias currents
+                      "rr1 r1 0 1.15k", "rr2 r2 0 1.5k", "xwm vm 0 cparasitic c=30f", "iac 0 vm dc 0 ac 1",
                       ".control", "op", "set wr_singlescale", f"wrdata bias.txt v(vm) {nodes}",
                       "ac lin 1 1Meg 1Meg", "wrdata vmid_ac.txt v(vm)", ".endc"])
 
@@ -322,7 +324,7 @@ def driver_deck():
     """The driver between 50 ohm ports, its references fed by the bias with en high, as driver_p1db has it."""
     start, stop, points = DRIVER_BAND
     return "\n".join(["vdd vdd 0 dc {vdd}", "ven en_drv 0 dc {vdd}", "ren en_drv en 200",
-                      "xbias en r1 r2 vdd 0 bias", "xdrv rfin rfout r1 r2 vdd 0 driver",
+                      BIAS, *BIAS_LOADS, "xdrv rfin rfout r1 r2 vdd 0 driver",
                       "xwr1 r1 0 cparasitic c=10f", "xwr2 r2 0 cparasitic c=10f",
                       "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
                       ".control", "set wr_singlescale", f"sp lin {points} {start} {stop}",

@@ -11,6 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["cells/pi_load.spice", "cells/rtps.spice", "cells/driver.spice", "cells/pudrin.spice"]
 LEAVES = ["pi_core", "drv_core", "dac7", "bias", "vmid"]
+# bias feeds both DAC strings and vmid; a deck without those blocks loads the outputs with
+# resistors of their size, so the core sees the same mirrors in saturation
+BIAS = "xbias en r1 r2 it1 it2 iv vdd 0 bias"
+BIAS_LOADS = ["rit1 it1 0 2.86k", "rit2 it2 0 2.86k", "riv iv 0 3.2k"]
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Too (few|many) parameters", re.M)
 

@@ -123,7 +123,7 @@ def test_deck_feeds_the_references_from_the_enabled_bias(tmp_path):
     _, body, parents = session.runs[0]
     lines = body.splitlines()
     assert "ven en_drv 0 dc {vdd}" in lines
-    assert "xbias en r1 r2 vdd 0 bias" in lines
+    assert "xbias en r1 r2 it1 it2 iv vdd 0 bias" in lines
     assert "xdrv rfin rfout r1 r2 vdd 0 driver" in lines
     assert {"rsrc src rfin 50", "rload rfout 0 50"} <= set(lines)
     assert f"wrdata tone.txt {driver_p1db.PROBES}" in lines

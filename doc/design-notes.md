@@ -39,7 +39,7 @@ of 1u x 0.3u, whose C runs from 10.7 to 3.3 fF with Q 2.2 to 11.2 over the DAC's
 `varactor` bench of commit be15dc9). L 0.2u keeps Q above 3.0 but leaves a tuning ratio of 2.2
 at slow_cold, and wider or more fingers a unit lower Q, because the RF mode's gate offset and
 bulk resistance count once an instance. C1 and C2 are 18 units each, L1 500 pH and Cs 0.82 pF.
-Each array is one instance with m, which gives it one mismatch draw and overstates its mismatch.
+Each array is one instance with m, which gives it one mismatch draw; the kit scales that draw by 1/sqrt(m w l), so it is the average of the array's units.
 
 **Junction areas move the unit's Cmin and Q.** For the same unit, as = ad = 0.58p gave Cmin
 3.50 fF and Q 7.7 at tt, and the areas of the unit's real strips (two outer sources, one shared
