@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import element, kit, measure, trim
+from . import element, hold, kit, measure, trim
 from .ngspice import ERROR, ROOT, SimulationError
 
 LIMITS = ROOT / "signoff" / "pudrin.limits.toml"
@@ -29,6 +29,10 @@ CROSSINGS = [
     ("ff_hot_low",  "ff",   1.14,  85,  "bcs", "bcs", "bcs"),
     ("ff_wcs",      "ff",   1.2,   27,  "wcs", "wcs", "wcs"),
     ("ss_bcs",      "ss",   1.2,   27,  "bcs", "bcs", "bcs"),
+    ("tt_cold",     "tt",   1.2,  -40,  "typ", "typ", "typ"),
+    ("tt_hot",      "tt",   1.2,   85,  "typ", "typ", "typ"),
+    ("tt_low",      "tt",   1.14,  27,  "typ", "typ", "typ"),
+    ("tt_high",     "tt",   1.26,  27,  "typ", "typ", "typ"),
 ]
 
 # ---------------------------------------------------------------------------
@@ -41,7 +45,13 @@ DECKS = [
     ("stability", "benches/stability.sp", "pudrin.stability"),
     ("varactor",  "benches/varactor.sp",  None),
 ]
-COMMANDS = ["element"]
+# The hold bench runs its grid in one process and its two supplies one after the other here,
+# so that a job stays one ngspice process.
+#  name       run          settings
+COMMANDS = [
+    ("element", element.run, {}),
+    ("hold",    hold.run,    {"grid_parts": 1, "together": False}),
+]
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
@@ -163,16 +173,18 @@ def run_deck(name, path, post, crossing, folder):
     return values
 
 
-def run_element(crossing, folder):
+def run_command(bench, crossing, folder):
+    """Figures of a command bench, run through a local session at the crossing."""
+    _, bench_run, settings = next(row for row in COMMANDS if row[0] == bench)
     lines = []
     session = kit.local_session(folder, crossing)
-    step = lambda words: print(f"{crossing['name']} element: {words}", flush=True)  # noqa: E731
+    step = lambda words: print(f"{crossing['name']} {bench}: {words}", flush=True)  # noqa: E731
     try:
-        element.run(session, report=lines.append, step=step)
+        bench_run(session, report=lines.append, step=step, **settings)
     except (SimulationError, trim.GridError, measure.MeasureError) as failure:
-        (folder / "element.out").write_text("\n".join(lines) + "\n")
+        (folder / f"{bench}.out").write_text("\n".join(lines) + "\n")
         raise BenchError(str(failure)) from None
-    (folder / "element.out").write_text("\n".join(lines) + "\n")
+    (folder / f"{bench}.out").write_text("\n".join(lines) + "\n")
     return figures("\n".join(lines))
 
 
@@ -180,8 +192,8 @@ def run_bench(crossing, bench, root):
     """(crossing, bench, figures, failure): figures is None when the bench could not run."""
     folder = root / crossing["name"] / bench
     try:
-        if bench in COMMANDS:
-            values = run_element(crossing, folder)
+        if bench in [row[0] for row in COMMANDS]:
+            values = run_command(bench, crossing, folder)
         else:
             _, path, post = next(row for row in DECKS if row[0] == bench)
             values = run_deck(bench, path, post, crossing, folder)
@@ -196,13 +208,15 @@ def run_bench(crossing, bench, root):
 # Judging against the specification's rows
 # ---------------------------------------------------------------------------
 
-def load_rows(path=LIMITS):
-    """Rows of the limits file by figure; rows on mismatch samples are left to sign-off."""
+def load_rows(paths=(LIMITS, kit.CONFIG)):
+    """Rows of the limits file and of the project's own configuration by figure; rows on mismatch
+    samples are left to sign-off."""
     rows = {}
-    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-        if "figure" not in row or "samples" in row:
-            continue
-        rows.setdefault(row["figure"].lower(), []).append(row)
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if "figure" not in row or "samples" in row:
+                continue
+            rows.setdefault(row["figure"].lower(), []).append(row)
     return rows
 
 
@@ -295,7 +309,9 @@ def document(results, rows, commit, command, crossings):
         "",
         "The specification asks for each block's shortest bench to be run once, outside CI, at the "
         "crossings that its ranges allow. The crossings below pair the transistors with the passives "
-        "and the HBT in the other direction, or take the low supply at both temperature ends.",
+        "and the HBT in the other direction, or take the low supply at both temperature ends. The "
+        "typical process is also taken to each end of the temperature and supply ranges alone, where "
+        "a part trimmed at final test must hold its states.",
         "",
         "| Crossing | Corner |",
         "|---|---|",
@@ -307,9 +323,12 @@ def document(results, rows, commit, command, crossings):
     text += [
         "",
         "The plain decks (startup, idd, stability with its post script, varactor) are run as the sign-off "
-        "tool runs them, on the corner header of pudrin/kit.py and the leaf cells. The element bench is "
-        "the command bench, run through a local session at the same header. Each figure is judged "
-        "against every row of the specification that reads it, except the rows on mismatch samples.",
+        "tool runs them, on the corner header of pudrin/kit.py and the leaf cells. The element and hold "
+        "benches are command benches, run through a local session at the same header. The hold bench "
+        "trims at 27 C and 1.2 V with the crossing's process and passives, and then runs the whole "
+        "element at the crossing's own temperature and supply. Each figure is judged against every "
+        "row of the specification and of the project's configuration that reads it, except the rows "
+        "on mismatch samples.",
         "",
         "## 2. Results",
         "",
@@ -346,7 +365,7 @@ def main(argv=None):
     names = args.only or [row[0] for row in CROSSINGS]
     command = "python -m pudrin.crossings --commit " + args.commit + "".join(f" --only {name}" for name in args.only or [])
     rows = load_rows()
-    jobs = [(corner(name), bench) for name in names for bench in COMMANDS + [row[0] for row in DECKS]]
+    jobs = [(corner(name), bench) for name in names for bench in [row[0] for row in COMMANDS + DECKS]]
 
     # one ngspice a job, and never more than PROCESSES jobs at once
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:

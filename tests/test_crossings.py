@@ -74,6 +74,17 @@ def test_rows_come_from_the_limits_file():
     assert len(rows["element.rms_phase_err_deg"]) == 1
 
 
+def test_rows_of_the_project_configuration_are_judged_too():
+    rows = crossings.load_rows()
+    assert [row["max"] for row in rows["hold.pushing_deg_per_10mv"]] == [0.5]
+    assert [row["min"] for row in rows["hold.s21_min_db"]] == [3.0]
+    lines = crossings.judge("hold", {"rms_phase_err_deg": [3.2], "gain_spread_db": [0.9], "s21_min_db": [4.0]},
+                            rows)
+    found = {figure: word for figure, _, _, word in lines}
+    assert found["hold.rms_phase_err_deg"] == "missed" and found["hold.gain_spread_db"] == "met"
+    assert found["hold.pushing_deg_per_10mv"] == "missing"
+
+
 # printed figures
 
 def test_figures_from_a_log():
@@ -108,12 +119,46 @@ def test_deck_keeps_its_includes_at_whole_paths():
     assert not any(line.startswith("*") for line in body)
 
 
+def test_failed_command_bench_is_a_failure_in_the_document(monkeypatch, tmp_path):
+    def broken(session, report, step, **settings):
+        report("rms_phase_err_deg = 2.5")
+        raise crossings.SimulationError("element.sp: Timestep too small")
+
+    monkeypatch.setattr(crossings, "COMMANDS", [("hold", broken, {})])
+    monkeypatch.setattr(crossings.kit, "local_session", lambda folder, corner: folder.mkdir(parents=True))
+    result = crossings.run_bench(crossings.corner("tt_cold"), "hold", tmp_path)
+    assert result[2] is None and "Timestep" in result[3]
+    assert (tmp_path / "tt_cold" / "hold" / "hold.out").read_text() == "rms_phase_err_deg = 2.5\n"
+    text, failed = crossings.document([result], ROWS, "abc1234", "cmd", ["tt_cold"])
+    assert failed and "The hold bench did not run at tt_cold" in text
+
+
+def test_hold_keeps_a_job_to_one_process(monkeypatch, tmp_path):
+    seen = {}
+
+    def hold_run(session, report, step, **settings):
+        seen.update(settings)
+        report("pushing_deg_per_10mv = 0.3")
+
+    _, _, settings = next(row for row in crossings.COMMANDS if row[0] == "hold")
+    monkeypatch.setattr(crossings, "COMMANDS", [("hold", hold_run, settings)])
+    monkeypatch.setattr(crossings.kit, "local_session", lambda folder, corner: folder.mkdir(parents=True))
+    _, _, values, failure = crossings.run_bench(crossings.corner("tt_hot"), "hold", tmp_path)
+    assert failure is None and values == {"pushing_deg_per_10mv": [0.3]}
+    assert seen == {"grid_parts": 1, "together": False}
+
+
 def test_crossing_table():
     assert crossings.corner("ss_cold_low") == {"name": "ss_cold_low", "process": "ss", "vdd": 1.14, "temp": -40,
                                               "res": "typ", "cap": "typ", "hbt": "typ"}
     assert crossings.corner("ff_hot_low")["temp"] == 85 and crossings.corner("ff_hot_low")["res"] == "bcs"
     assert crossings.corner("ff_wcs")["process"] == "ff" and crossings.corner("ff_wcs")["hbt"] == "wcs"
     assert crossings.corner("ss_bcs")["process"] == "ss" and crossings.corner("ss_bcs")["cap"] == "bcs"
+    # the typical part at each end of temperature and supply alone
+    ends = {name: crossings.corner(name) for name in ("tt_cold", "tt_hot", "tt_low", "tt_high")}
+    assert [(ends[name]["vdd"], ends[name]["temp"]) for name in ends] == [(1.2, -40), (1.2, 85), (1.14, 27),
+                                                                          (1.26, 27)]
+    assert all(end["process"] == "tt" and end["res"] == end["cap"] == end["hbt"] == "typ" for end in ends.values())
 
 
 def test_header_of_a_corner_outside_the_lock(monkeypatch):
