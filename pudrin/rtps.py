@@ -9,7 +9,8 @@ from . import element, kit, measure, trim
 from .ngspice import SimulationError, complex_columns, read_rows
 
 FREQ = trim.FREQ
-# dac7 puts tap k at k/128 of this fraction of vdd
+# The loads are fed from ideal sources: tap k at k/128 of this fraction of vdd, and vmid at vdd/2.
+# At tt that is close to what dac7, vmid and bias give (a span of 0.52 V and vmid at 0.61 V).
 TAP_SPAN = 0.46
 PAIRS_CHECKED = element.EXTRA_PAIRS
 # The hybrid passes DC from its ports to the loads, and in the element the driver's input cap blocks
@@ -19,7 +20,7 @@ OUTPUT_BLOCK = "cblock hiso hout 100p"
 
 
 def nominal_taps(vdd):
-    """Tap voltages of both DACs for every code, from the string's nominal division."""
+    """Tap voltages of both loads for every code, on an evenly divided span."""
     line = np.arange(trim.CODES) / trim.CODES * TAP_SPAN * vdd
     return np.vstack([line, line])
 
