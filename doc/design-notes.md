@@ -481,3 +481,66 @@ function runs about 10 % faster with the same figures (design runs of the functi
 2026-12-21); and p1db sweeps to +1 dBm only a state that its upper sweep to -3 dBm leaves short of
 compression, which is the state (48, 36) at tt. The function runs then took 10.3 to 11.4 minutes
 in the clean-clone run of 4d58c86.
+
+## 7 A trim that holds
+
+A part is trimmed once, at final test (27 C, 1.2 V, its own process), and then carries that table
+from -40 to 85 C and from 1.14 to 1.26 V. The `hold` bench judges this: it trims at the
+final-test condition of its corner's process and applies the table at the corner's own
+temperature and supply, and again 10 mV higher.
+
+**The varactor's law.** `benches/varactor.sp` holds one unit's gate at 0.6 V and sweeps its
+source and drain, and prints the Vgs at which C crosses the middle of its range and the Vgs from
+20 to 80 % of the range (decks of the bench with each process's models at 1.2 V, 2026-12-21).
+The table gives the middle, then the width, in volts.
+
+| Process | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| ss | 0.508, 0.142 | 0.485, 0.167 | 0.464, 0.193 |
+| tt | 0.463, 0.152 | 0.440, 0.179 | 0.419, 0.206 |
+| ff | 0.417, 0.161 | 0.394, 0.189 | 0.375, 0.217 |
+
+The middle falls 0.34 to 0.36 mV/K at every process and lies 45 mV higher at ss and 45 mV lower
+at ff. The width grows 0.85 times to 1.15 times from -40 to 85 C. Cmax is 11.1 to 12.6 fF and
+Cmin 3.3 to 3.4 fF. A bias that holds a code's C within 1 % of its range over temperature must
+therefore move the code's Vgs with the middle and widen the span of codes with the width, and
+hold both against vdd.
+
+**The trim of final test did not hold over temperature and supply.** With the ratiometric DAC
+and the vmid divider, a part trimmed at 27 C and 1.2 V with its own process and passives read
+51.5 degrees rms, 12.5 dB of spread and S21 down to -12.3 dB at slow_cold, and 30.9 degrees,
+8.7 dB and 0.16 dB at fast_hot; a typical part read 25.4 and 25.0 degrees at -40 and 85 C and
+11.8 and 11.7 degrees at 1.14 and 1.26 V, and 10 mV of supply turned a state by 3.3 degrees at
+tt and 34.2 at slow_cold (`hold` bench and its crossings on commit 76a8774). Cause: every Vgs
+(vmid less its tap) scaled with vdd, and the varactor's C(V) moves with its threshold and kT/q.
+Fix: the varactor bias below.
+
+**Attempt 1: replica vmid and strings fed from the core.** vmid became 32 rfnmos units in a
+diode, at the core's PTAT current, over 1.05 kohm of rppd, and each string hung from vss and took
+a copy of the core current at its top. The unit's C at -40 and 85 C then lay within 1.4 to 2.2 %
+rms of its 27 C curve over codes 0 to 98 (max 3.8 %), against 6 to 8 % rms (max 14.6 %)
+untracked (design decks of the DACs, vmid and bias at each process, with the unit simulated at
+the resulting vmid and taps). Two faults remained. The core current rose 0.56 % per 10 mV of
+vdd, so vmid moved 1.7 mV and the top tap 3.2 mV per 10 mV; the cause was xmn2, whose drain
+follows vdd and whose DIBL moves the core. And the span grew only 0.80 and 1.18 times at -40 and
+85 C where the unit asks for about 0.82 and 1.22.
+
+**Attempt 2: cascoded core and weighted currents.** A cascode on xmn2, biased by a long narrow
+diode one Vdsat above it, cut the core's supply coefficient to 0.11 to 0.16 % per 10 mV, but
+made the core current super-PTAT (0.68 and 1.34 times). Each string now takes 70 % core copy and
+30 % copy of the VBE/R loop current, which falls slightly with temperature; the sum grows 0.82
+and 1.22 times, as the unit asks. vmid takes a larger VBE/R share, which sets the slope of its
+rppd offset, and its replica shrank to 10 units over 670 ohm. Rs went from 11 to 7.5 um to hold
+stage 1 at slow_cold. The unit's C at -40 and 85 C lies within 0.5 to 1.0 % rms of its 27 C
+curve, and per 10 mV of vdd vmid moves 0.5 mV and the top tap 1.0 mV (design decks, as above).
+On the element this gave, on commit ec28115 (`signoff sim ... hold`, schematic of dac7, bias and
+vmid, extracted core):
+
+| Corner | rms phase error | Gain spread | S21 min | Pushing | Trim's own rms |
+|---|---|---|---|---|---|
+| slow_cold | 0.93 deg | 0.77 dB | 6.47 dB | 0.34 deg / 10 mV | 0.50 deg |
+| fast_hot | 1.74 deg | 0.88 dB | 13.70 dB | 0.28 deg / 10 mV | 0.49 deg |
+
+Every hold row is met. The cost is stage 1's current, which now follows the super-PTAT core:
+3.52 mA at tt and 6.02 mA at fast_hot (4.52 mA before), 1.79 mA at slow_cold (1.80 before),
+from the `startup` bench; the enabled supply current is 10.15 mA at tt (`idd`).
