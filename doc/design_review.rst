@@ -197,3 +197,58 @@ form as section 1.
      - minor
      - A tone window every 10 ns from 10 to 200 ns after enable, and a final one.
      - ``function`` at every corner and the tests of ``measure.settle_time``
+
+3 Review of the landed element
+==============================
+
+The element as landed, with every row met on the extracted core, was read again as at a
+design review by a reviewer who had no part in it, with short decks on the extracted
+netlists. T1 was then confirmed with the element bench moved in temperature and supply.
+T1 and T2 are fixed; T3 and T4 stay open for the next step of the plan, where the driver is
+brought inside its device ratings and every leaf is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A part is trimmed once, at 27 C and 1.2 V. With the typical 27 C table, tt at -40 C
+       gave 25.8 degrees rms and 4.2 dB of spread, and a slow part trimmed at 27 C and
+       1.2 V and run at -40 C and 1.14 V gave 51.5 degrees rms and S21 down to -12.3 dB.
+       Every Vgs (vmid less its tap) scaled with vdd.
+     - serious
+     - vmid is a replica of the varactor unit at a weighted PTAT current over rppd, and each
+       string is fed from vss by a weighted PTAT current from ``bias``, whose core is
+       cascoded against vdd. The middle of the varactor's C(V) and its width, read from
+       ``benches/varactor.sp``, are followed within 0.5 to 1.0 % of C's range.
+     - ``hold`` at ``slow_cold`` and ``fast_hot`` (rows ``hold_rms_phase_error``,
+       ``hold_gain_spread``, ``hold_s21_min``, ``supply_pushing``), its tests, and the
+       crossings at tt at -40 and 85 C and at 1.14 and 1.26 V in ``doc/crossings.md``
+   * - T2
+     - ``p1db`` and ``function`` applied the typical table at every corner, so at
+       ``slow_cold`` compression was judged at code pairs that no slow part carries.
+     - serious
+     - Each bench trims its corner's process at the final-test condition inside the bench
+       and applies that part's codes. ``p1db`` judges the trimmed states of least and
+       greatest gain and the trimmed state with the steepest phase against tap voltage.
+     - ``p1db`` and ``function`` at every corner, and their tests
+   * - T3
+     - Q2 peaks at 2.05 V at P1dB in the states (41, 13) and (48, 36) of the old table,
+       above the model card's vce_max of 1.6 V for npn13G2.
+     - serious
+     - Open: the rated maximum input judged over all 32 trimmed states with ngspice's SOA
+       warnings, and Q2 (and Q1 if needed) on npn13G2v or a cascode.
+     - Open (``vce_peak_p1db`` in ``signoff/pending``)
+   * - T4
+     - The extraction keeps capacitance only, and ``drv_core``'s emitter and ground bar is
+       one Metal2 strip with vss at one end, worth about 3 dB of the driver's gain with its
+       resistance and inductance.
+     - serious
+     - Open: each reference's emitter joined at its amplifier's, the bar strapped to the top
+       metals, and the remaining ladder run in the driver bench.
+     - Open (``drv_core_ground_bar`` in ``signoff/pending``)
