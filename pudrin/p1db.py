@@ -1,17 +1,17 @@
 # ============================================================================
 # p1db.py  Output 1 dB compression from a stepped transient tone
 # ============================================================================
-import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import kit, measure
-from .ngspice import ROOT, SimulationError, read_rows
+from . import element, finaltest, kit, measure, trim
+from .ngspice import SimulationError, read_rows
 
 FREQ = 28e9
-CORNER_STATES = [(0, 0), (127, 127), (32, 96), (96, 32)]
-NOMINAL = ROOT / "pudrin" / "nominal_table.csv"
+# ngspice processes of one run at most, in the grid, the gains and the sweeps alike
+JOBS = 4
 SMALL_DBM = [-36.0]
 # The states compress at -22 to -12 dBm in over the corners and the load generations, so one
 # sweep in steps of 2 dB serves them all. A state that it leaves short of 1 dB of compression, or
@@ -46,40 +46,95 @@ def source_volts(pin_dbm):
 
 
 # ---------------------------------------------------------------------------
-# States
+# States that a part carries
 # ---------------------------------------------------------------------------
 
-def extreme_states(path=NOMINAL):
-    """Code pairs of the nominal states of least and greatest small-signal gain, by column name."""
-    try:
-        lines = [line for line in open(path, newline="") if line.strip() and not line.lstrip().startswith("#")]
-    except OSError as failure:
-        raise SimulationError(f"cannot read {path}: {failure}") from None
-    table = csv.DictReader(lines)
-    missing = {"state", "c1", "c2", "gain_db"} - set(table.fieldnames or [])
-    if missing:
-        raise SimulationError(f"{path} has no column {', '.join(sorted(missing))}")
-    try:
-        rows = [(int(row["c1"]), int(row["c2"]), float(row["gain_db"])) for row in table]
-    except (TypeError, ValueError):
-        raise SimulationError(f"{path}: a row is not a pair of codes and a gain") from None
-    if len(rows) != measure.STATES:
-        raise SimulationError(f"{path} holds {len(rows)} states")
-    gains = np.array([gain for _, _, gain in rows])
-    if not np.all(np.isfinite(gains)):
-        raise SimulationError(f"{path} holds a gain that is not a number")
-    if any(not 0 <= code < 128 for c1, c2, _ in rows for code in (c1, c2)):
-        raise SimulationError(f"{path} holds a code outside 0 to 127")
-    return [rows[int(np.argmin(gains))][:2], rows[int(np.argmax(gains))][:2]]
+def _derivative(values, coordinates, axis):
+    """Central differences along one axis over uneven coordinates, one-sided at both ends."""
+    values = np.moveaxis(values, axis, 0)
+    x = np.asarray(coordinates, dtype=float).reshape((-1,) + (1,) * (values.ndim - 1))
+    slope = np.empty_like(values)
+    slope[1:-1] = (values[2:] - values[:-2]) / (x[2:] - x[:-2])
+    slope[0] = (values[1] - values[0]) / (x[1] - x[0])
+    slope[-1] = (values[-1] - values[-2]) / (x[-1] - x[-2])
+    return np.moveaxis(slope, 0, axis)
 
 
-def judged_states(path=NOMINAL):
-    """The corners of the code plane, then the nominal states of least and greatest gain."""
-    states = list(CORNER_STATES)
-    for pair in extreme_states(path):
-        if pair not in states:
-            states.append(pair)
-    return states
+def phase_slopes(s21, taps):
+    """Magnitude of the gradient of the unwrapped phase of S21 over both tap voltages, in deg/V.
+
+    s21[i, j] is the composed S21 with the C1 code i and the C2 code j; taps[0] and taps[1] are
+    the tap voltages of every C1 and C2 code, rising with the code.
+    """
+    s21 = np.asarray(s21)
+    taps = np.asarray(taps)
+    if s21.ndim != 2 or min(s21.shape) < 2:
+        raise measure.MeasureError(f"an S21 grid of shape {s21.shape} has no slope")
+    if taps.shape != (2, max(s21.shape)) or s21.shape[0] != s21.shape[1]:
+        raise measure.MeasureError(f"taps of shape {taps.shape} do not fit a grid of shape {s21.shape}")
+    if not np.all(np.isfinite(s21)) or np.any(s21 == 0) or not np.all(np.isfinite(taps)):
+        raise measure.MeasureError("the S21 grid or the taps hold a value that is not a finite number")
+    if np.any(np.diff(taps, axis=1) <= 0):
+        raise measure.MeasureError("the tap voltages do not rise with the code")
+    phase = np.degrees(np.angle(s21))
+    along_c1 = _derivative(np.unwrap(phase, period=360, axis=0), taps[0], axis=0)
+    along_c2 = _derivative(np.unwrap(phase, period=360, axis=1), taps[1], axis=1)
+    return np.hypot(along_c1, along_c2)
+
+
+def _check_pairs(pairs, codes):
+    if len(pairs) != measure.STATES:
+        raise measure.MeasureError(f"a trim of {len(pairs)} states, not {measure.STATES}")
+    if any(not 0 <= code < codes for pair in pairs for code in pair):
+        raise measure.MeasureError(f"a trimmed code lies outside 0 to {codes - 1}")
+
+
+def steepest_state(pairs, slopes):
+    """Index of the trimmed state whose phase moves fastest with its tap voltages."""
+    slopes = np.asarray(slopes, dtype=float)
+    _check_pairs(pairs, len(slopes))
+    at_pairs = np.array([slopes[c1, c2] for c1, c2 in pairs])
+    if not np.all(np.isfinite(at_pairs)):
+        raise measure.MeasureError("a phase slope is not a number")
+    return int(np.argmax(at_pairs))
+
+
+def judged_states(pairs, gains_db, slopes):
+    """The trimmed states of least and greatest gain and the steepest one, as (state, reasons) in that order."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    _check_pairs(pairs, len(slopes))
+    if gains_db.shape != (measure.STATES,) or not np.all(np.isfinite(gains_db)):
+        raise measure.MeasureError(f"the gains must be {measure.STATES} finite numbers")
+    picks = [(int(np.argmin(gains_db)), "least gain"), (int(np.argmax(gains_db)), "greatest gain"),
+             (steepest_state(pairs, slopes), "steepest phase")]
+    judged = {}
+    for state, reason in picks:
+        judged.setdefault(state, []).append(reason)
+    return list(judged.items())
+
+
+def corner_gains(session, pairs, jobs):
+    """|S21| in dB of the whole element at each pair, at the session's own corner, over `jobs` processes."""
+    shares = [list(share) for share in np.array_split(np.arange(len(pairs)), jobs) if len(share)]
+    parts = [session.at(session.folder / f"gain{part}") for part in range(len(shares))]
+    with ThreadPoolExecutor(len(shares)) as pool:
+        s21 = pool.map(lambda part, share: element.element_s(part, [pairs[k] for k in share])[1], parts, shares)
+        return np.concatenate([measure.db20(values) for values in s21])
+
+
+def trimmed_states(session, report=print, jobs=JOBS):
+    """Trim the part at final test, then pick and report the states to judge at the session's corner."""
+    part = finaltest.trim_at_final_test(session, lambda step: report(f"final test: {step}"), grid_parts=jobs)
+    slopes = phase_slopes(part.composed, part.taps)
+    # Gains come from the whole element's small-signal S21 at this corner, not from the composition
+    # at final test: the 32 operating points take about half a minute over four processes.
+    gains = corner_gains(session, part.pairs, jobs)
+    judged = judged_states(part.pairs, gains, slopes)
+    for state, reasons in judged:
+        c1, c2 = part.pairs[state]
+        report(f"judged state {state} (c1 {c1}, c2 {c2}) for its {' and '.join(reasons)}: "
+               f"{gains[state]:.2f} dB at this corner, phase slope {slopes[c1, c2]:.0f} deg/V at final test")
+    return [part.pairs[state] for state, _ in judged]
 
 
 # ---------------------------------------------------------------------------
@@ -164,14 +219,13 @@ def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
             "vce_peak_v": float(np.interp(ip1db, pin, swing)), "ib_min_ua": float(np.interp(ip1db, pin, base) * 1e6)}
 
 
-def sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
-    """Each state as a run of its own, jobs at once (all by default); the figures or failure of each."""
+def sweep(session, states, levels, tag="", dwell_scale=1, jobs=JOBS):
+    """Each state as a run of its own, jobs at once; the figures or failure of each."""
     names = [f"tone_{c1}_{c2}{tag}" for c1, c2 in states]
     decks = [(name, deck(c1, c2, name, level, dwell_scale), ["benches/element_top.spice"])
              for name, (c1, c2), level in zip(names, states, levels)]
-    batch = jobs or len(decks)
-    for first in range(0, len(decks), batch):
-        session.run_together(decks[first:first + batch])
+    for first in range(0, len(decks), jobs):
+        session.run_together(decks[first:first + jobs])
     results = []
     for name, level in zip(names, levels):
         try:
@@ -181,12 +235,13 @@ def sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
     return results
 
 
-def run(session, report=print, states=None, dwell_scale=1, jobs=None):
-    """Every state at once over one sweep, and again above or below it where the sweep missed.
+def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS):
+    """The part's own states over one sweep, and again above or below it where the sweep missed.
 
-    A state still short of 1 dB of compression after the upper sweep is swept a third time, higher.
+    The states are those of the part's trim at final test unless given. A state still short of
+    1 dB of compression after the upper sweep is swept a third time, higher.
     """
-    states = judged_states() if states is None else states
+    states = trimmed_states(session, report, jobs) if states is None else states
     first = np.concatenate([SMALL_DBM, SWEEP_DBM])
     results = sweep(session, states, [first] * len(states), dwell_scale=dwell_scale, jobs=jobs)
     again = [k for k, result in enumerate(results) if isinstance(result, Exception)]
@@ -225,13 +280,15 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=None):
 def main(argv=None):
     parser = kit.bench_parser("Output 1 dB compression of the element")
     parser.add_argument("--dwell-scale", type=float, default=1, help="stretch the settling of every level")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: every state)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once, 1 to {JOBS}")
     args = parser.parse_args(argv)
-    if args.dwell_scale < 1 or (args.jobs is not None and args.jobs < 1):
-        parser.error("the dwell scale and the jobs must be at least 1")
+    if args.dwell_scale < 1:
+        parser.error("the dwell scale must be at least 1")
+    if not 1 <= args.jobs <= JOBS:
+        parser.error(f"the jobs must be 1 to {JOBS}")
     try:
         run(kit.bench_session(args), dwell_scale=args.dwell_scale, jobs=args.jobs)
-    except (SimulationError, measure.MeasureError) as failure:
+    except (SimulationError, measure.MeasureError, trim.GridError) as failure:
         print(f"p1db failed: {failure}", file=sys.stderr)
         return 1
     return 0

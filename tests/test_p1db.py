@@ -1,13 +1,10 @@
 # ============================================================================
 # test_p1db.py  Compression figures from stepped-tone waveforms
 # ============================================================================
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from pudrin import measure, p1db
-from pudrin.ngspice import SimulationError
+from pudrin import element, measure, p1db
 
 GAIN_DB = 15.0
 LEVELS = np.concatenate([p1db.SMALL_DBM, p1db.SWEEP_DBM])
@@ -85,47 +82,99 @@ def test_garbled_rows_fail():
 
 
 # ---------------------------------------------------------------------------
-# Nominal states of least and greatest gain
+# States that a part carries
 # ---------------------------------------------------------------------------
 
-CASE = Path(__file__).parent / "cases" / "nominal_gains.csv"
+CODES = 128
+TAPS = np.array([np.linspace(0.0, 0.5, CODES), np.geomspace(0.02, 0.6, CODES)])
 
 
-def test_least_and_greatest_gain_are_picked_by_column_name():
-    assert p1db.extreme_states(CASE) == [(84, 18), (88, 63)]
+def quadratic_grid(c1_deg=3000.0, c2_deg=-400.0, taps=TAPS):
+    """S21 whose phase is c1_deg v1^2 + c2_deg v2 degrees, with v1 and v2 the tap voltages."""
+    v1, v2 = np.meshgrid(taps[0], taps[1], indexing="ij")
+    return 0.3 * np.exp(1j * np.radians(c1_deg * v1**2 + c2_deg * v2))
 
 
-def test_pick_in_the_other_order(tmp_path):
-    lines = CASE.read_text().splitlines()
-    gains = [line.rsplit(",", 1) for line in lines[2:]]
-    # the least gain moves to state 21 and the greatest to state 7
-    swapped = [f"{head},{12.0 - float(gain):.2f}" for head, gain in gains]
-    (tmp_path / "table.csv").write_text("\n".join(lines[:2] + swapped) + "\n")
-    assert p1db.extreme_states(tmp_path / "table.csv") == [(88, 63), (84, 18)]
+def test_phase_slope_has_the_known_gradient():
+    # the phase turns about 750 degrees along C1, so it must be unwrapped; central differences are
+    # exact for a square on even steps, and the C2 taps step unevenly
+    slopes = p1db.phase_slopes(quadratic_grid(), TAPS)
+    v1 = TAPS[0][:, None]
+    expected = np.hypot(6000.0 * v1, 400.0)
+    assert slopes[1:-1] == pytest.approx(np.broadcast_to(expected, slopes.shape)[1:-1], rel=1e-6)
+    # one-sided at the last C1 code: the mean slope over its last step
+    step = TAPS[0][-1] - TAPS[0][-2]
+    assert slopes[-1, 0] == pytest.approx(np.hypot(3000.0 * (2 * TAPS[0][-1] - step), 400.0), rel=1e-6)
 
 
-def test_judged_states_add_the_extremes_to_the_code_plane_corners():
-    assert p1db.judged_states(CASE) == p1db.CORNER_STATES + [(84, 18), (88, 63)]
+def test_phase_slope_reads_each_axis_against_its_own_taps():
+    only_c2 = p1db.phase_slopes(quadratic_grid(c1_deg=0.0, c2_deg=-400.0), TAPS)
+    assert only_c2 == pytest.approx(np.full((CODES, CODES), 400.0), rel=1e-6)
+    # a slope of 400 deg/V along C1 alone must not read as 400 deg/V over C2's taps
+    v1, _ = np.meshgrid(TAPS[0], TAPS[1], indexing="ij")
+    along_c1 = p1db.phase_slopes(np.exp(1j * np.radians(400.0 * v1)), TAPS)
+    assert along_c1 == pytest.approx(np.full((CODES, CODES), 400.0), rel=1e-6)
+    swapped = p1db.phase_slopes(np.exp(1j * np.radians(400.0 * v1)), TAPS[::-1])
+    assert not swapped == pytest.approx(along_c1, rel=0.2)
 
 
-def test_missing_gain_column_fails(tmp_path):
-    lines = CASE.read_text().splitlines()
-    (tmp_path / "table.csv").write_text(
-        "\n".join([lines[0], "state,c1,c2,phase_deg"] + [line.rsplit(",", 1)[0] for line in lines[2:]]) + "\n")
-    with pytest.raises(SimulationError, match="gain_db"):
-        p1db.extreme_states(tmp_path / "table.csv")
+def trimmed_pairs():
+    return [(4 * k, 127 - 3 * k) for k in range(32)]
 
 
-def test_garbled_or_short_table_fails(tmp_path):
-    lines = CASE.read_text().splitlines()
-    (tmp_path / "garbled.csv").write_text("\n".join(lines[:5] + ["5,95,6,-56.25,x"] + lines[7:]) + "\n")
-    with pytest.raises(SimulationError, match="not a pair"):
-        p1db.extreme_states(tmp_path / "garbled.csv")
-    (tmp_path / "short.csv").write_text("\n".join(lines[:20]) + "\n")
-    with pytest.raises(SimulationError, match="18 states"):
-        p1db.extreme_states(tmp_path / "short.csv")
-    with pytest.raises(SimulationError, match="cannot read"):
-        p1db.extreme_states(tmp_path / "missing.csv")
+@pytest.mark.parametrize("reverse", [False, True])
+def test_steepest_state_in_either_order(reverse):
+    pairs = trimmed_pairs()
+    slopes = p1db.phase_slopes(quadratic_grid(), TAPS)
+    # the steepest pair has the highest C1 tap
+    expected = max(range(32), key=lambda k: pairs[k][0])
+    if reverse:
+        pairs = pairs[::-1]
+        expected = 31 - expected
+    assert p1db.steepest_state(pairs, slopes) == expected
+    assert pairs[expected] == (124, 34)
+
+
+def test_judged_states_are_least_and_greatest_gain_and_steepest():
+    pairs = trimmed_pairs()
+    slopes = p1db.phase_slopes(quadratic_grid(), TAPS)
+    gains = np.full(32, 5.0)
+    gains[7], gains[21] = 4.2, 6.1
+    assert p1db.judged_states(pairs, gains, slopes) == [
+        (7, ["least gain"]), (21, ["greatest gain"]), (31, ["steepest phase"])]
+    gains[31] = 3.9
+    assert p1db.judged_states(pairs, gains, slopes) == [(31, ["least gain", "steepest phase"]), (21, ["greatest gain"])]
+
+
+@pytest.mark.parametrize("fault", ["nan", "zero", "shape", "taps_shape", "taps_order", "one_axis"])
+def test_garbled_grid_or_taps_fail(fault):
+    grid, taps = quadratic_grid(), TAPS.copy()
+    if fault == "nan":
+        grid[40, 60] = np.nan
+    elif fault == "zero":
+        grid[40, 60] = 0
+    elif fault == "shape":
+        grid = grid[:100]
+    elif fault == "taps_shape":
+        taps = taps[:, :100]
+    elif fault == "taps_order":
+        taps[1, 50:52] = taps[1, 51:49:-1]
+    else:
+        grid = grid.ravel()
+    with pytest.raises(measure.MeasureError):
+        p1db.phase_slopes(grid, taps)
+
+
+def test_a_short_or_outside_trim_fails():
+    slopes = p1db.phase_slopes(quadratic_grid(), TAPS)
+    gains = np.linspace(4, 6, 32)
+    with pytest.raises(measure.MeasureError):
+        p1db.judged_states(trimmed_pairs()[:31], gains[:31], slopes)
+    with pytest.raises(measure.MeasureError):
+        p1db.judged_states(trimmed_pairs()[:31] + [(128, 0)], gains, slopes)
+    gains[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        p1db.judged_states(trimmed_pairs(), gains, slopes)
 
 
 def test_longer_dwell_reads_the_same_compression():
@@ -148,7 +197,7 @@ def test_amplitude_steps_follow_the_dwell_scale():
 def test_run_sweeps_a_state_a_third_time_higher(monkeypatch):
     calls = []
 
-    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
         calls.append((tag, list(states), [float(level[-1]) for level in levels]))
         results = []
         for state, level in zip(states, levels):
@@ -168,9 +217,41 @@ def test_run_sweeps_a_state_a_third_time_higher(monkeypatch):
 
 
 def test_run_fails_when_the_third_sweep_misses_too(monkeypatch):
-    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
         return [p1db.NotCompressed("short") for _ in states]
 
     monkeypatch.setattr(p1db, "sweep", fake_sweep)
     with pytest.raises(p1db.NotCompressed):
         p1db.run(None, report=lambda line: None, states=[(0, 0)])
+
+
+def test_run_judges_the_part_trimmed_at_final_test(monkeypatch):
+    pairs = trimmed_pairs()
+    part = element.Trim(TAPS, 0.3, 0.1, None, None, quadratic_grid(), pairs, -9.0, 0.01, 0.1)
+    asked, swept, lines = {}, [], []
+
+    def fake_trim(session, step, grid_parts):
+        asked["grid_parts"] = grid_parts
+        return part
+
+    def fake_gains(session, pairs, jobs):
+        asked["gain_jobs"] = jobs
+        gains = np.full(32, 5.0)
+        gains[2], gains[9] = 6.5, 4.0
+        return gains
+
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
+        swept.append((list(states), jobs))
+        return [{"op1db_dbm": -1.0, "ip1db_dbm": -12.0, "gain_db": 5.0, "vce_peak_v": 1.6, "ib_min_ua": 3.0}
+                for _ in states]
+
+    monkeypatch.setattr(p1db.finaltest, "trim_at_final_test", fake_trim)
+    monkeypatch.setattr(p1db, "corner_gains", fake_gains)
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    p1db.run(None, report=lines.append, jobs=3)
+    assert swept == [([pairs[9], pairs[2], pairs[31]], 3)]
+    assert asked == {"grid_parts": 3, "gain_jobs": 3}
+    judged = [line for line in lines if line.startswith("judged")]
+    assert [line.split(":")[0] for line in judged] == [
+        "judged state 9 (c1 36, c2 100) for its least gain", "judged state 2 (c1 8, c2 121) for its greatest gain",
+        "judged state 31 (c1 124, c2 34) for its steepest phase"]
