@@ -13,13 +13,13 @@ FREQ = 28e9
 # ngspice processes of one run at most, in the grid, the gains and the sweeps alike
 JOBS = 4
 SMALL_DBM = [-36.0]
-# The states compress at -22 to -12 dBm in over the corners and the load generations, so one
-# sweep in steps of 2 dB serves them all. A state that it leaves short of 1 dB of compression, or
-# compressed by 1 dB already at its first level, is swept again above or below. Each second sweep
-# overlaps the first by two levels, because a state that compresses by 1 dB right at the edge
-# reads on either side of it from one run to the next. The states whose loads expand hold their
-# gain until about -3 dBm in at tt, so a state still short of 1 dB after the upper sweep is swept
-# once more, to +1 dBm; the heavily driven levels cost time, so only that state takes them.
+# One sweep in steps of 2 dB covers the states that compress at -22 to -12 dBm in. A state that
+# it leaves short of 1 dB of compression, or compressed by 1 dB already at its first level, is
+# swept again above or below. Each second sweep overlaps the first by two levels, because a state
+# that compresses by 1 dB right at the edge reads on either side of it from one run to the next.
+# States whose loads expand hold their gain far higher (the trimmed states at tt compress at -9 to
+# -4 dBm in), so a state still short of 1 dB after the upper sweep is swept once more, to +1 dBm.
+# The heavily driven levels cost time, so only that state takes them.
 SWEEP_DBM = np.arange(-23.0, -10.5, 2.0)
 HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
 HIGHER_DBM = np.arange(-5.0, 1.5, 2.0)
@@ -253,25 +253,29 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS):
                                           dwell_scale=dwell_scale, jobs=jobs)):
             if isinstance(result, NotCompressed) and isinstance(results[k], NotCompressed):
                 higher.append(k)
-            elif isinstance(result, Exception):
-                raise result
             results[k] = result
         if higher:
             levels = [np.concatenate([SMALL_DBM, HIGHER_DBM])] * len(higher)
             for k, result in zip(higher, sweep(session, [states[k] for k in higher], levels, tag="_higher",
                                                dwell_scale=dwell_scale, jobs=jobs)):
-                if isinstance(result, Exception):
-                    raise result
                 results[k] = result
 
+    # every state is reported before a failure is raised, so that the others' figures are kept
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
+    failed = []
     for (c1, c2), figures in zip(states, results):
+        if isinstance(figures, Exception):
+            failed.append(type(figures)(f"state c1 {c1} c2 {c2} {figures}"))
+            report(f"state c1 {c1} c2 {c2}: {figures}")
+            continue
         report(f"state c1 {c1} c2 {c2}: gain {figures['gain_db']:.2f} dB, OP1dB {figures['op1db_dbm']:.2f} dBm "
                f"at {figures['ip1db_dbm']:.2f} dBm in, peak Vce {figures['vce_peak_v']:.3f} V, "
                f"least Ib {figures['ib_min_ua']:.1f} uA")
         worst["op1db_dbm"] = min(worst["op1db_dbm"], figures["op1db_dbm"])
         worst["vce_peak_v"] = max(worst["vce_peak_v"], figures["vce_peak_v"])
         worst["ib_min_ua"] = min(worst["ib_min_ua"], figures["ib_min_ua"])
+    if failed:
+        raise failed[0]
     for name, value in worst.items():
         report(f"{name} = {value:.6g}")
     return worst

@@ -255,3 +255,33 @@ def test_run_judges_the_part_trimmed_at_final_test(monkeypatch):
     assert [line.split(":")[0] for line in judged] == [
         "judged state 9 (c1 36, c2 100) for its least gain", "judged state 2 (c1 8, c2 121) for its greatest gain",
         "judged state 31 (c1 124, c2 34) for its steepest phase"]
+
+
+def test_every_state_is_reported_before_a_failure(monkeypatch):
+    lines = []
+
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
+        return [p1db.NotCompressed("not compressed") if state == (67, 78) else
+                {"op1db_dbm": 2.0, "ip1db_dbm": -10.0, "gain_db": 11.0, "vce_peak_v": 1.5, "ib_min_ua": 3.0}
+                for state in states]
+
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    with pytest.raises(p1db.NotCompressed, match="state c1 67 c2 78"):
+        p1db.run(None, report=lines.append, states=[(67, 78), (5, 66)])
+    assert lines[0] == "state c1 67 c2 78: not compressed"
+    assert lines[1].startswith("state c1 5 c2 66: gain 11.00 dB, OP1dB 2.00 dBm")
+    assert not any("=" in line for line in lines)
+
+
+def test_a_state_compressed_early_then_short_fails(monkeypatch):
+    calls = []
+
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
+        calls.append(tag)
+        failure = p1db.CompressedAtFirst if tag == "" else p1db.NotCompressed
+        return [failure("missed") for _ in states]
+
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    with pytest.raises(p1db.NotCompressed):
+        p1db.run(None, report=lambda line: None, states=[(0, 0)])
+    assert calls == ["", "_again"]
