@@ -35,6 +35,10 @@ READ = 6 / FREQ
 HARMONICS = 3
 EDGE = 50e-12
 STEP = 1 / FREQ / 16
+# Near a notch of S21 a cancellation magnifies the integration error of the tone: at fast_hot the
+# state (67, 78) reads 1.6 dB under its S21 with this step, and 0.2 dB with a quarter of it. Every
+# state's small-signal level is held to the element's own S21 at the corner.
+TONE_DB = 0.5
 Q1 = "@q.xdut.xdrv.xcore.xq1.qnpn13g2[ib]"
 Q2 = "@q.xdut.xdrv.xcore.xq2.qnpn13g2[ib]"
 PROBES = f"v(src) v(rfout) v(xdut.xdrv.c1) v(xdut.xdrv.c2) {Q1} {Q2}"
@@ -123,7 +127,10 @@ def corner_gains(session, pairs, jobs):
 
 
 def trimmed_states(session, report=print, jobs=JOBS):
-    """Trim the part at final test, then pick and report the states to judge at the session's corner."""
+    """Trim the part at final test, then pick and report the states to judge at the session's corner.
+
+    Returns the states' code pairs and their small-signal gains in dB at the corner.
+    """
     part = finaltest.trim_at_final_test(session, lambda step: report(f"final test: {step}"), grid_parts=jobs)
     slopes = phase_slopes(part.composed, part.taps)
     # Gains come from the whole element's small-signal S21 at this corner, not from the composition
@@ -134,7 +141,7 @@ def trimmed_states(session, report=print, jobs=JOBS):
         c1, c2 = part.pairs[state]
         report(f"judged state {state} (c1 {c1}, c2 {c2}) for its {' and '.join(reasons)}: "
                f"{gains[state]:.2f} dB at this corner, phase slope {slopes[c1, c2]:.0f} deg/V at final test")
-    return [part.pairs[state] for state, _ in judged]
+    return [part.pairs[state] for state, _ in judged], [float(gains[state]) for state, _ in judged]
 
 
 # ---------------------------------------------------------------------------
@@ -183,6 +190,10 @@ class NotCompressed(measure.MeasureError):
 
 
 class CompressedAtFirst(measure.MeasureError):
+    pass
+
+
+class ToneError(measure.MeasureError):
     pass
 
 
@@ -235,13 +246,15 @@ def sweep(session, states, levels, tag="", dwell_scale=1, jobs=JOBS):
     return results
 
 
-def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS):
+def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS, small_signal_db=None):
     """The part's own states over one sweep, and again above or below it where the sweep missed.
 
     The states are those of the part's trim at final test unless given. A state still short of
-    1 dB of compression after the upper sweep is swept a third time, higher.
+    1 dB of compression after the upper sweep is swept a third time, higher. The tone's
+    small-signal gain of each state must read its small-signal S21, where that is known.
     """
-    states = trimmed_states(session, report, jobs) if states is None else states
+    if states is None:
+        states, small_signal_db = trimmed_states(session, report, jobs)
     first = np.concatenate([SMALL_DBM, SWEEP_DBM])
     results = sweep(session, states, [first] * len(states), dwell_scale=dwell_scale, jobs=jobs)
     again = [k for k, result in enumerate(results) if isinstance(result, Exception)]
@@ -263,7 +276,7 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS):
     # every state is reported before a failure is raised, so that the others' figures are kept
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
     failed = []
-    for (c1, c2), figures in zip(states, results):
+    for k, ((c1, c2), figures) in enumerate(zip(states, results)):
         if isinstance(figures, Exception):
             failed.append(type(figures)(f"state c1 {c1} c2 {c2} {figures}"))
             report(f"state c1 {c1} c2 {c2}: {figures}")
@@ -271,6 +284,9 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS):
         report(f"state c1 {c1} c2 {c2}: gain {figures['gain_db']:.2f} dB, OP1dB {figures['op1db_dbm']:.2f} dBm "
                f"at {figures['ip1db_dbm']:.2f} dBm in, peak Vce {figures['vce_peak_v']:.3f} V, "
                f"least Ib {figures['ib_min_ua']:.1f} uA")
+        if small_signal_db is not None and abs(figures["gain_db"] - small_signal_db[k]) > TONE_DB:
+            failed.append(ToneError(f"state c1 {c1} c2 {c2}: the tone reads {figures['gain_db']:.2f} dB of "
+                                    f"small-signal gain against {small_signal_db[k]:.2f} dB of S21"))
         worst["op1db_dbm"] = min(worst["op1db_dbm"], figures["op1db_dbm"])
         worst["vce_peak_v"] = max(worst["vce_peak_v"], figures["vce_peak_v"])
         worst["ib_min_ua"] = min(worst["ib_min_ua"], figures["ib_min_ua"])

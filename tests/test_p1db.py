@@ -234,16 +234,17 @@ def test_run_judges_the_part_trimmed_at_final_test(monkeypatch):
         asked["grid_parts"] = grid_parts
         return part
 
+    gains = np.full(32, 5.0)
+    gains[2], gains[9] = 6.5, 4.0
+
     def fake_gains(session, pairs, jobs):
         asked["gain_jobs"] = jobs
-        gains = np.full(32, 5.0)
-        gains[2], gains[9] = 6.5, 4.0
         return gains
 
     def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
         swept.append((list(states), jobs))
-        return [{"op1db_dbm": -1.0, "ip1db_dbm": -12.0, "gain_db": 5.0, "vce_peak_v": 1.6, "ib_min_ua": 3.0}
-                for _ in states]
+        return [{"op1db_dbm": -1.0, "ip1db_dbm": -12.0, "gain_db": gains[pairs.index(state)] + 0.3,
+                 "vce_peak_v": 1.6, "ib_min_ua": 3.0} for state in states]
 
     monkeypatch.setattr(p1db.finaltest, "trim_at_final_test", fake_trim)
     monkeypatch.setattr(p1db, "corner_gains", fake_gains)
@@ -285,3 +286,17 @@ def test_a_state_compressed_early_then_short_fails(monkeypatch):
     with pytest.raises(p1db.NotCompressed):
         p1db.run(None, report=lambda line: None, states=[(0, 0)])
     assert calls == ["", "_again"]
+
+
+@pytest.mark.parametrize("offset", [0.6, -0.6])
+def test_a_tone_off_its_small_signal_s21_fails(monkeypatch, offset):
+    lines = []
+
+    def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
+        return [{"op1db_dbm": 2.0, "ip1db_dbm": -10.0, "gain_db": gain, "vce_peak_v": 1.5, "ib_min_ua": 3.0}
+                for gain in (11.0, 8.0 + offset)]
+
+    monkeypatch.setattr(p1db, "sweep", fake_sweep)
+    with pytest.raises(p1db.ToneError, match="state c1 5 c2 66"):
+        p1db.run(None, report=lines.append, states=[(67, 78), (5, 66)], small_signal_db=[11.4, 8.0])
+    assert len(lines) == 2
