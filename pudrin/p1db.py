@@ -72,9 +72,9 @@ def phase_slopes(s21, taps):
     """
     s21 = np.asarray(s21)
     taps = np.asarray(taps)
-    if s21.ndim != 2 or min(s21.shape) < 2:
-        raise measure.MeasureError(f"an S21 grid of shape {s21.shape} has no slope")
-    if taps.shape != (2, max(s21.shape)) or s21.shape[0] != s21.shape[1]:
+    if s21.ndim != 2 or s21.shape[0] != s21.shape[1] or len(s21) < 2:
+        raise measure.MeasureError(f"an S21 grid of shape {s21.shape} is not a square of codes")
+    if taps.shape != (2, len(s21)):
         raise measure.MeasureError(f"taps of shape {taps.shape} do not fit a grid of shape {s21.shape}")
     if not np.all(np.isfinite(s21)) or np.any(s21 == 0) or not np.all(np.isfinite(taps)):
         raise measure.MeasureError("the S21 grid or the taps hold a value that is not a finite number")

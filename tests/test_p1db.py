@@ -146,7 +146,7 @@ def test_judged_states_are_least_and_greatest_gain_and_steepest():
     assert p1db.judged_states(pairs, gains, slopes) == [(31, ["least gain", "steepest phase"]), (21, ["greatest gain"])]
 
 
-@pytest.mark.parametrize("fault", ["nan", "zero", "shape", "taps_shape", "taps_order", "one_axis"])
+@pytest.mark.parametrize("fault", ["nan", "zero", "shape", "taps_shape", "taps_transposed", "taps_order", "one_axis"])
 def test_garbled_grid_or_taps_fail(fault):
     grid, taps = quadratic_grid(), TAPS.copy()
     if fault == "nan":
@@ -157,6 +157,8 @@ def test_garbled_grid_or_taps_fail(fault):
         grid = grid[:100]
     elif fault == "taps_shape":
         taps = taps[:, :100]
+    elif fault == "taps_transposed":
+        taps = taps.T
     elif fault == "taps_order":
         taps[1, 50:52] = taps[1, 51:49:-1]
     else:
