@@ -1,25 +1,25 @@
 # ============================================================================
 # p1db.py  Output 1 dB compression from a stepped transient tone
 # ============================================================================
-import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import kit, measure
-from .ngspice import ROOT, SimulationError, read_rows
+from . import element, finaltest, kit, measure, trim
+from .ngspice import SimulationError, read_rows
 
 FREQ = 28e9
-CORNER_STATES = [(0, 0), (127, 127), (32, 96), (96, 32)]
-NOMINAL = ROOT / "pudrin" / "nominal_table.csv"
+# ngspice processes of one run at most, in the grid, the gains and the sweeps alike
+JOBS = 4
 SMALL_DBM = [-36.0]
-# The states compress at -22 to -12 dBm in over the corners and the load generations, so one
-# sweep in steps of 2 dB serves them all. A state that it leaves short of 1 dB of compression, or
-# compressed by 1 dB already at its first level, is swept again above or below. Each second sweep
-# overlaps the first by two levels, because a state that compresses by 1 dB right at the edge
-# reads on either side of it from one run to the next. The states whose loads expand hold their
-# gain until about -3 dBm in at tt, so a state still short of 1 dB after the upper sweep is swept
-# once more, to +1 dBm; the heavily driven levels cost time, so only that state takes them.
+# One sweep in steps of 2 dB covers the states that compress at -22 to -12 dBm in. A state that
+# it leaves short of 1 dB of compression, or compressed by 1 dB already at its first level, is
+# swept again above or below. Each second sweep overlaps the first by two levels, because a state
+# that compresses by 1 dB right at the edge reads on either side of it from one run to the next.
+# States whose loads expand hold their gain far higher (the trimmed states at tt compress at -9 to
+# -4 dBm in), so a state still short of 1 dB after the upper sweep is swept once more, to +1 dBm.
+# The heavily driven levels cost time, so only that state takes them.
 SWEEP_DBM = np.arange(-23.0, -10.5, 2.0)
 HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
 HIGHER_DBM = np.arange(-5.0, 1.5, 2.0)
@@ -35,6 +35,10 @@ READ = 6 / FREQ
 HARMONICS = 3
 EDGE = 50e-12
 STEP = 1 / FREQ / 16
+# Near a notch of S21 a cancellation magnifies the integration error of the tone: at fast_hot the
+# state (67, 78) reads 1.6 dB under its S21 with this step, and 0.2 dB with a quarter of it. Every
+# state's small-signal level is held to the element's own S21 at the corner.
+TONE_DB = 0.5
 Q1 = "@q.xdut.xdrv.xcore.xq1.qnpn13g2[ib]"
 Q2 = "@q.xdut.xdrv.xcore.xq2.qnpn13g2[ib]"
 PROBES = f"v(src) v(rfout) v(xdut.xdrv.c1) v(xdut.xdrv.c2) {Q1} {Q2}"
@@ -46,40 +50,98 @@ def source_volts(pin_dbm):
 
 
 # ---------------------------------------------------------------------------
-# States
+# States that a part carries
 # ---------------------------------------------------------------------------
 
-def extreme_states(path=NOMINAL):
-    """Code pairs of the nominal states of least and greatest small-signal gain, by column name."""
-    try:
-        lines = [line for line in open(path, newline="") if line.strip() and not line.lstrip().startswith("#")]
-    except OSError as failure:
-        raise SimulationError(f"cannot read {path}: {failure}") from None
-    table = csv.DictReader(lines)
-    missing = {"state", "c1", "c2", "gain_db"} - set(table.fieldnames or [])
-    if missing:
-        raise SimulationError(f"{path} has no column {', '.join(sorted(missing))}")
-    try:
-        rows = [(int(row["c1"]), int(row["c2"]), float(row["gain_db"])) for row in table]
-    except (TypeError, ValueError):
-        raise SimulationError(f"{path}: a row is not a pair of codes and a gain") from None
-    if len(rows) != measure.STATES:
-        raise SimulationError(f"{path} holds {len(rows)} states")
-    gains = np.array([gain for _, _, gain in rows])
-    if not np.all(np.isfinite(gains)):
-        raise SimulationError(f"{path} holds a gain that is not a number")
-    if any(not 0 <= code < 128 for c1, c2, _ in rows for code in (c1, c2)):
-        raise SimulationError(f"{path} holds a code outside 0 to 127")
-    return [rows[int(np.argmin(gains))][:2], rows[int(np.argmax(gains))][:2]]
+def _derivative(values, coordinates, axis):
+    """Central differences along one axis over uneven coordinates, one-sided at both ends."""
+    values = np.moveaxis(values, axis, 0)
+    x = np.asarray(coordinates, dtype=float).reshape((-1,) + (1,) * (values.ndim - 1))
+    slope = np.empty_like(values)
+    slope[1:-1] = (values[2:] - values[:-2]) / (x[2:] - x[:-2])
+    slope[0] = (values[1] - values[0]) / (x[1] - x[0])
+    slope[-1] = (values[-1] - values[-2]) / (x[-1] - x[-2])
+    return np.moveaxis(slope, 0, axis)
 
 
-def judged_states(path=NOMINAL):
-    """The corners of the code plane, then the nominal states of least and greatest gain."""
-    states = list(CORNER_STATES)
-    for pair in extreme_states(path):
-        if pair not in states:
-            states.append(pair)
-    return states
+def phase_slopes(s21, taps):
+    """Magnitude of the gradient of the unwrapped phase of S21 over both tap voltages, in deg/V.
+
+    s21[i, j] is the composed S21 with the C1 code i and the C2 code j; taps[0] and taps[1] are
+    the tap voltages of every C1 and C2 code, rising with the code.
+    """
+    s21 = np.asarray(s21)
+    taps = np.asarray(taps)
+    if s21.ndim != 2 or s21.shape[0] != s21.shape[1] or len(s21) < 2:
+        raise measure.MeasureError(f"an S21 grid of shape {s21.shape} is not a square of codes")
+    if taps.shape != (2, len(s21)):
+        raise measure.MeasureError(f"taps of shape {taps.shape} do not fit a grid of shape {s21.shape}")
+    if not np.all(np.isfinite(s21)) or np.any(s21 == 0) or not np.all(np.isfinite(taps)):
+        raise measure.MeasureError("the S21 grid or the taps hold a value that is not a finite number")
+    if np.any(np.diff(taps, axis=1) <= 0):
+        raise measure.MeasureError("the tap voltages do not rise with the code")
+    phase = np.degrees(np.angle(s21))
+    along_c1 = _derivative(np.unwrap(phase, period=360, axis=0), taps[0], axis=0)
+    along_c2 = _derivative(np.unwrap(phase, period=360, axis=1), taps[1], axis=1)
+    return np.hypot(along_c1, along_c2)
+
+
+def _check_pairs(pairs, codes):
+    if len(pairs) != measure.STATES:
+        raise measure.MeasureError(f"a trim of {len(pairs)} states, not {measure.STATES}")
+    if any(not 0 <= code < codes for pair in pairs for code in pair):
+        raise measure.MeasureError(f"a trimmed code lies outside 0 to {codes - 1}")
+
+
+def steepest_state(pairs, slopes):
+    """Index of the trimmed state whose phase moves fastest with its tap voltages."""
+    slopes = np.asarray(slopes, dtype=float)
+    _check_pairs(pairs, len(slopes))
+    at_pairs = np.array([slopes[c1, c2] for c1, c2 in pairs])
+    if not np.all(np.isfinite(at_pairs)):
+        raise measure.MeasureError("a phase slope is not a number")
+    return int(np.argmax(at_pairs))
+
+
+def judged_states(pairs, gains_db, slopes):
+    """The trimmed states of least and greatest gain and the steepest one, as (state, reasons) in that order."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    _check_pairs(pairs, len(slopes))
+    if gains_db.shape != (measure.STATES,) or not np.all(np.isfinite(gains_db)):
+        raise measure.MeasureError(f"the gains must be {measure.STATES} finite numbers")
+    picks = [(int(np.argmin(gains_db)), "least gain"), (int(np.argmax(gains_db)), "greatest gain"),
+             (steepest_state(pairs, slopes), "steepest phase")]
+    judged = {}
+    for state, reason in picks:
+        judged.setdefault(state, []).append(reason)
+    return list(judged.items())
+
+
+def corner_gains(session, pairs, jobs):
+    """|S21| in dB of the whole element at each pair, at the session's own corner, over `jobs` processes."""
+    shares = [list(share) for share in np.array_split(np.arange(len(pairs)), jobs) if len(share)]
+    parts = [session.at(session.folder / f"gain{part}") for part in range(len(shares))]
+    with ThreadPoolExecutor(len(shares)) as pool:
+        s21 = pool.map(lambda part, share: element.element_s(part, [pairs[k] for k in share])[1], parts, shares)
+        return np.concatenate([measure.db20(values) for values in s21])
+
+
+def trimmed_states(session, report=print, jobs=JOBS):
+    """Trim the part at final test, then pick and report the states to judge at the session's corner.
+
+    Returns the states' code pairs and their small-signal gains in dB at the corner.
+    """
+    part = finaltest.trim_at_final_test(session, lambda step: report(f"final test: {step}"), grid_parts=jobs)
+    slopes = phase_slopes(part.composed, part.taps)
+    # Gains come from the whole element's small-signal S21 at this corner, not from the composition
+    # at final test: the 32 operating points take about half a minute over four processes.
+    gains = corner_gains(session, part.pairs, jobs)
+    judged = judged_states(part.pairs, gains, slopes)
+    for state, reasons in judged:
+        c1, c2 = part.pairs[state]
+        report(f"judged state {state} (c1 {c1}, c2 {c2}) for its {' and '.join(reasons)}: "
+               f"{gains[state]:.2f} dB at this corner, phase slope {slopes[c1, c2]:.0f} deg/V at final test")
+    return [part.pairs[state] for state, _ in judged], [float(gains[state]) for state, _ in judged]
 
 
 # ---------------------------------------------------------------------------
@@ -131,6 +193,10 @@ class CompressedAtFirst(measure.MeasureError):
     pass
 
 
+class ToneError(measure.MeasureError):
+    pass
+
+
 def curve(rows, levels, dwell_scale=1):
     """Available input power (dBm), gain (dB), peak Vce and least base current in every level's read window."""
     time = rows[:, 0]
@@ -164,14 +230,13 @@ def state_figures(rows, levels, dwell_scale=1, small=len(SMALL_DBM)):
             "vce_peak_v": float(np.interp(ip1db, pin, swing)), "ib_min_ua": float(np.interp(ip1db, pin, base) * 1e6)}
 
 
-def sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
-    """Each state as a run of its own, jobs at once (all by default); the figures or failure of each."""
+def sweep(session, states, levels, tag="", dwell_scale=1, jobs=JOBS):
+    """Each state as a run of its own, jobs at once; the figures or failure of each."""
     names = [f"tone_{c1}_{c2}{tag}" for c1, c2 in states]
     decks = [(name, deck(c1, c2, name, level, dwell_scale), ["benches/element_top.spice"])
              for name, (c1, c2), level in zip(names, states, levels)]
-    batch = jobs or len(decks)
-    for first in range(0, len(decks), batch):
-        session.run_together(decks[first:first + batch])
+    for first in range(0, len(decks), jobs):
+        session.run_together(decks[first:first + jobs])
     results = []
     for name, level in zip(names, levels):
         try:
@@ -181,12 +246,15 @@ def sweep(session, states, levels, tag="", dwell_scale=1, jobs=None):
     return results
 
 
-def run(session, report=print, states=None, dwell_scale=1, jobs=None):
-    """Every state at once over one sweep, and again above or below it where the sweep missed.
+def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS, small_signal_db=None):
+    """The part's own states over one sweep, and again above or below it where the sweep missed.
 
-    A state still short of 1 dB of compression after the upper sweep is swept a third time, higher.
+    The states are those of the part's trim at final test unless given. A state still short of
+    1 dB of compression after the upper sweep is swept a third time, higher. The tone's
+    small-signal gain of each state must read its small-signal S21, where that is known.
     """
-    states = judged_states() if states is None else states
+    if states is None:
+        states, small_signal_db = trimmed_states(session, report, jobs)
     first = np.concatenate([SMALL_DBM, SWEEP_DBM])
     results = sweep(session, states, [first] * len(states), dwell_scale=dwell_scale, jobs=jobs)
     again = [k for k, result in enumerate(results) if isinstance(result, Exception)]
@@ -198,25 +266,32 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=None):
                                           dwell_scale=dwell_scale, jobs=jobs)):
             if isinstance(result, NotCompressed) and isinstance(results[k], NotCompressed):
                 higher.append(k)
-            elif isinstance(result, Exception):
-                raise result
             results[k] = result
         if higher:
             levels = [np.concatenate([SMALL_DBM, HIGHER_DBM])] * len(higher)
             for k, result in zip(higher, sweep(session, [states[k] for k in higher], levels, tag="_higher",
                                                dwell_scale=dwell_scale, jobs=jobs)):
-                if isinstance(result, Exception):
-                    raise result
                 results[k] = result
 
+    # every state is reported before a failure is raised, so that the others' figures are kept
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}
-    for (c1, c2), figures in zip(states, results):
+    failed = []
+    for k, ((c1, c2), figures) in enumerate(zip(states, results)):
+        if isinstance(figures, Exception):
+            failed.append(type(figures)(f"state c1 {c1} c2 {c2} {figures}"))
+            report(f"state c1 {c1} c2 {c2}: {figures}")
+            continue
         report(f"state c1 {c1} c2 {c2}: gain {figures['gain_db']:.2f} dB, OP1dB {figures['op1db_dbm']:.2f} dBm "
                f"at {figures['ip1db_dbm']:.2f} dBm in, peak Vce {figures['vce_peak_v']:.3f} V, "
                f"least Ib {figures['ib_min_ua']:.1f} uA")
+        if small_signal_db is not None and abs(figures["gain_db"] - small_signal_db[k]) > TONE_DB:
+            failed.append(ToneError(f"state c1 {c1} c2 {c2}: the tone reads {figures['gain_db']:.2f} dB of "
+                                    f"small-signal gain against {small_signal_db[k]:.2f} dB of S21"))
         worst["op1db_dbm"] = min(worst["op1db_dbm"], figures["op1db_dbm"])
         worst["vce_peak_v"] = max(worst["vce_peak_v"], figures["vce_peak_v"])
         worst["ib_min_ua"] = min(worst["ib_min_ua"], figures["ib_min_ua"])
+    if failed:
+        raise failed[0]
     for name, value in worst.items():
         report(f"{name} = {value:.6g}")
     return worst
@@ -225,13 +300,15 @@ def run(session, report=print, states=None, dwell_scale=1, jobs=None):
 def main(argv=None):
     parser = kit.bench_parser("Output 1 dB compression of the element")
     parser.add_argument("--dwell-scale", type=float, default=1, help="stretch the settling of every level")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: every state)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once, 1 to {JOBS}")
     args = parser.parse_args(argv)
-    if args.dwell_scale < 1 or (args.jobs is not None and args.jobs < 1):
-        parser.error("the dwell scale and the jobs must be at least 1")
+    if args.dwell_scale < 1:
+        parser.error("the dwell scale must be at least 1")
+    if not 1 <= args.jobs <= JOBS:
+        parser.error(f"the jobs must be 1 to {JOBS}")
     try:
         run(kit.bench_session(args), dwell_scale=args.dwell_scale, jobs=args.jobs)
-    except (SimulationError, measure.MeasureError) as failure:
+    except (SimulationError, measure.MeasureError, trim.GridError) as failure:
         print(f"p1db failed: {failure}", file=sys.stderr)
         return 1
     return 0
