@@ -197,17 +197,18 @@ def bench_states(folder):
 def compression(folder, dwell_scale=1):
     """Compression curve and P1dB of every state of a p1db run folder.
 
-    The P1dB is computed again from the sweep that the bench judged (the second one where it
-    swept again) and must match the figure that it printed. The curve joins both sweeps.
+    The P1dB is computed again from the sweep that the bench judged (the last one where it
+    swept again) and must match the figure that it printed. The curve joins every sweep.
     """
     folder = Path(folder)
     curves = []
     for c1, c2, printed in bench_states(folder):
-        first = folder / f"tone_{c1}_{c2}.txt"
-        again = folder / f"tone_{c1}_{c2}_again.txt"
-        sweeps = [tone_curve(first, dwell_scale)]
-        if again.is_file():
-            sweeps.append(tone_curve(again, dwell_scale))
+        sweeps = [tone_curve(folder / f"tone_{c1}_{c2}.txt", dwell_scale)]
+        # the bench sweeps a state again above or below, and a third time higher still
+        for tag in ("_again", "_higher"):
+            later = folder / f"tone_{c1}_{c2}{tag}.txt"
+            if later.is_file():
+                sweeps.append(tone_curve(later, dwell_scale))
         pin, gain = sweeps[-1]
         try:
             op1db, ip1db, small = measure.p1db_from_sweep(pin, gain, small_points=len(p1db.SMALL_DBM))

@@ -106,8 +106,11 @@ Verilog 13, OpenVAF, KLayout with its Python module, Yosys, OpenROAD with the Op
 matplotlib. There are three configurations:
 `signoff/pudrin.toml` judges every row of the element, and `signoff/pi_core.toml` and
 `signoff/drv_core.toml` judge the two drawn leaves alone (DRC, LVS, extraction and one row each).
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While rows
-stand in `signoff/pending`, the verdict of the element is SIGNOFF OPEN.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. A row of
+`signoff/pending` keyed `NAME:CHECK:ITEM` turns that check's failure into SIGNOFF OPEN. A row with
+no colon is a part or a figure of the plan that is not built or not met yet; the tool does not
+judge it, so a run can end in SIGNOFF PASS while such rows stand, and they are printed after the
+run.
 
 ## Set-up and use
 
