@@ -15,18 +15,16 @@ xmpi   enb  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmni   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum logic
 
 * beta-multiplier core
-* 50 uA a branch: with its mirrors the core settles in a self-biased loop, and at 25 uA the
-* varactor taps took 250 ns to come within 2 mV after enable.
-xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=16u l=1u ng=4 as=3.68p ad=3.04p ps=25.36u pd=17.52u             $ 50 uA branch, L 1 um for mirror accuracy
-xmp2   pg   pg   vdd  vdd  sg13_lv_pmos w=16u l=1u ng=4 as=3.68p ad=3.04p ps=25.36u pd=17.52u             $ matches xmp1
-xmn1   n1   n1   vss  vss  sg13_lv_nmos w=40u l=0.5u ng=8 as=8.8p ad=7.6p ps=56.16u pd=43.04u             $ wide for near weak inversion
-xmn2   d2   n1   s2   vss  sg13_lv_nmos w=160u l=0.5u ng=32 as=32.2p ad=30.4p ps=194.36u pd=170.08u       $ K = 4
-xrs    s2   vss  vss  rppd w=2u l=7.5u                                                                    $ 1.0 kohm sets 50 uA at tt
+xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 25 uA branch, L 1 um for mirror accuracy
+xmp2   pg   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ matches xmp1
+xmn1   n1   n1   vss  vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u             $ wide for near weak inversion, current close to PTAT
+xmn2   d2   n1   s2   vss  sg13_lv_nmos w=80u l=0.5u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u          $ K = 4
+xrs    s2   vss  vss  rppd w=1u l=7.5u                                                                    $ 2.0 kohm sets 25 uA at tt
 
 * cascode of xmn2
 * Without it xmn2's drain follows vdd and its DIBL moves the core current 0.56 % per 10 mV;
 * with it 0.16 %, which the varactor taps and stage 1 both see.
-xmnc2  pg   vb   d2   vss  sg13_lv_nmos w=40u l=0.5u ng=8 as=8.8p ad=7.6p ps=56.16u pd=43.04u             $ wide, holds d2 near 0.25 V
+xmnc2  pg   vb   d2   vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u             $ wide, holds d2 near 0.2 V
 xmpb   vb   pg   vdd  vdd  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ 6 uA for the cascode gate
 xmnb   vb   vb   vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ narrow and long, one Vdsat above xmnc2's Vgs
 
@@ -64,7 +62,7 @@ xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=106u l=0.5u ng=22 as=19.66p ad=18.02p 
 * CTAT), so its span widens with temperature as the varactor's C(V) transition widens, 0.82
 * times at -40 C and 1.22 times at 85 C. vmid takes a larger CTAT share, which sets the slope
 * of its rppd offset. Neither depends much on vdd.
-xmpt1  it1  pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ 2.5 x core, 127 uA
+xmpt1  it1  pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ 5 x core, 127 uA
 xmqt1  it1  po   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u         $ 5 x VBE/R copy, 55 uA
 xmpt2  it2  pg   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u           $ matches xmpt1, dac 2
 xmqt2  it2  po   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u         $ matches xmqt1
