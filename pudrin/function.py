@@ -1,75 +1,93 @@
 # ============================================================================
-# function.py  Whole element with its logic: scan, wake-up, stepped states
+# function.py  Whole element with its logic: wake-up, switching, states
 # ============================================================================
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
-from . import element, measure, scan
+from . import element, finaltest, measure, scan, trim
 from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
 
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]
-# Wake-up runs load two entries, change the state twice while disabled, then enable at the first.
-# A wake-up can be split into runs over parts of its windows, each with the final window. One run
-# each serves: split in two, the runs took fewer points each but, with more processes sharing the
-# cores of CI, no less time. Step runs are enabled from the start and step through half the
-# states each.
+BITS = element.BITS
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# A wake run loads two entries, changes the state twice while disabled and enables at the first.
+# A step run is enabled from the start, and its first update steps from the codes that reset
+# leaves. Every state is read once, after its wake-up or its step.
 WAKE_RUNS = [(0, 16), (16, 0)]
-WAKE_PARTS = 1
-STEP_RUNS = [STATES[:4], STATES[4:]]
-DWELL = 200e-9
+STEP_RUNS = [(4, 20, 12), (8, 24, 28)]
 ENABLE_AFTER = 100e-9
-# en of a step run rises once the supply is up, well before the scan
 STEP_ENABLE = 10e-9
+# Tone windows every 10 ns after enable up to 200 ns, and after each step up to 70 ns. Every step
+# at slow_cold settled within 50 ns and then moved by less than 0.2 degrees up to 200 ns, and
+# windows cost time: 20 windows a run and a 10 minute bench leave the steps seven each.
+WAKE_SERIES = np.arange(10, 201, 10) * 1e-9
+SWITCH_SERIES = np.arange(10, 71, 10) * 1e-9
+WAKE_DWELL = 200e-9
+STEP_DWELL = 80e-9
+# a run stops just after its last read, without the ring-down
+STOP_AFTER = 10e-12
+PROCESSES = 4
+
+
+# ---------------------------------------------------------------------------
+# Tone windows
+# ---------------------------------------------------------------------------
+
 # the loads ring down with a time constant near 0.1 ns, so a window settles for 0.4 ns before the read
 WINDOW = 0.7e-9
 READ = 0.25e-9
-# A wake-up window is compared only with the final wake-up window, of the same form, so its ring-up
-# cancels: it settles for 0.15 ns and reads three periods.
-WAKE_WINDOW = 0.35e-9
-WAKE_READ = 3 / FREQ
-# gear damps a 28 GHz tone unless it takes about 80 points a period; trapezoidal
-# integration holds the amplitude within 0.05 dB at about 55
-METHOD = "trap"
-# KLU solves the element's matrix about 10 % faster than the default solver, with the same figures.
-# A tone window is limited by the truncation error. The step runs keep reltol 1e-4, since at 3e-4
-# the stepped states moved by up to 3.2 degrees against small-signal. Wake-up is a ratio to a window
-# of the same run, so its runs take 3e-4 and 30 % fewer points.
-STEP_RELTOL = 1e-4
-WAKE_RELTOL = 3e-4
 RAMP = 50e-12
 TONE_DBM = -25.0
-# wake-up windows every 10 ns up to 200 ns after enable, and the final one well after
-WAKE_WINDOWS = np.append(np.arange(10, 201, 10), 490) * 1e-9
+EDGE = 100e-12
+# Trapezoidal steps of length h carry a tone of frequency f as one of f tan(pi f h) / (pi f h),
+# so a read is compared with the small-signal S21 at that frequency. The steps over the read and
+# the 0.2 ns before it, about two time constants of the loads, set it.
+HISTORY = 0.2e-9
+# gear damps a 28 GHz tone unless it takes about 80 points a period. With the frequency that the
+# steps carry taken into account, trapezoidal steps of 14 points a period read the settled element
+# within 0.1 degree of steps of 100 points a period, and the looser charge and current tolerances
+# cut the rejected steps to a quarter.
+OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 klu"
 TOL_DB = 1.0
 TOL_DEG = 3.0
-EDGE = 100e-12
-BITS = element.BITS
+GRID_PARTS = 4
 
 
-def wake_plan(entries, first, other, part=0, parts=WAKE_PARTS):
-    """Scan stimulus, enable and the wake-up windows of one part of the runs that wake the element at `first`.
+def wake_plan(first, other, table):
+    """Scan stimulus, enable, window series and stop time of the run that wakes the element at `first`.
 
-    Part k of n reads the k-th of n runs of the windows before the final one, and the final one.
+    A series is (kind, state, strobe, window starts), its kind "wake" after enable and "switch"
+    after an update strobe while enabled.
     """
-    if not 0 <= part < parts:
-        raise SimulationError(f"part {part} of {parts} does not exist")
-    waves, events = scan.stimulus(entries, 0, [other, first, first, first], dwell=DWELL)
+    entries = [(state, *table[state]) for state in (first, other)]
+    waves, events = scan.stimulus(entries, 0, [other, first], dwell=WAKE_DWELL)
     enable = events["update1"] + ENABLE_AFTER
-    wake = enable + np.append(np.array_split(WAKE_WINDOWS[:-1], parts)[part], WAKE_WINDOWS[-1])
-    if wake[-1] + WAKE_WINDOW > events["stop"]:
-        raise SimulationError("the wake-up windows run past the end of the run")
-    return waves, events, enable, [(start, WAKE_WINDOW) for start in wake]
+    series = [("wake", first, enable, enable + WAKE_SERIES)]
+    return waves, events, enable, series, series[-1][3][-1] + WINDOW + STOP_AFTER
 
 
-def step_plan(entries, states):
-    """Scan stimulus, enable and one full window near the end of every state's dwell."""
-    waves, events = scan.stimulus(entries, 0, list(states), dwell=DWELL)
-    starts = [events[f"update{k}"] + DWELL - WINDOW - 10e-9 for k in range(len(states))]
-    return waves, events, STEP_ENABLE, [(start, WINDOW) for start in starts]
+def step_plan(states, table):
+    """Scan stimulus, enable, window series and stop time of a run stepped through `states`."""
+    entries = [(state, *table[state]) for state in states]
+    waves, events = scan.stimulus(entries, 0, list(states), dwell=STEP_DWELL)
+    if STEP_ENABLE >= events["frame0"]:
+        raise SimulationError("a step run must be enabled before the scan")
+    strobes = [events[f"update{k}"] for k in range(len(states))]
+    series = [("switch", state, strobe, strobe + SWITCH_SERIES) for state, strobe in zip(states, strobes)]
+    for (_, state, _, starts), following in zip(series, strobes[1:]):
+        if starts[-1] + WINDOW > following:
+            raise SimulationError(f"the windows after state {state} run into the next update")
+    return waves, events, STEP_ENABLE, series, series[-1][3][-1] + WINDOW + STOP_AFTER
 
 
 def gate_pwl(windows):
@@ -79,6 +97,14 @@ def gate_pwl(windows):
                    f"{start + length:.12g} 0"]
     return " ".join(points)
 
+
+def measure_amplitude():
+    return 2 * np.sqrt(2 * 50 * 10 ** (TONE_DBM / 10) / 1e3)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
 
 def clock_source(vdd):
     """100 MHz clock as a sine through the clock driver's 100 ohm: real edges and no breakpoints."""
@@ -111,8 +137,9 @@ def build_logic(session):
     return vvp.name
 
 
-def transient_deck(session, plan, name, vvp, reltol):
-    waves, events, enable, windows = plan
+def transient_deck(session, plan, name, vvp):
+    waves, events, enable, series, stop = plan
+    windows = sorted((start, WINDOW) for *_, starts in series for start in starts)
     if any(start + length > following for (start, length), (following, _) in zip(windows, windows[1:])):
         raise SimulationError("two tone windows overlap")
     vdd = session.vdd
@@ -126,115 +153,170 @@ def transient_deck(session, plan, name, vvp, reltol):
             "rsrc src rfin 50", "rterm rfout 0 50",
             element.top_instance(),
             ".save v(src) v(rfout)",
-            f".options method={METHOD} reltol={reltol:g} klu",
-            f".tran {1 / FREQ / 20:.4g} {events['stop']:.12g} 0 5n",
+            f".options {OPTIONS}",
+            f".tran {1 / FREQ / 20:.4g} {stop:.12g} 0 5n",
             ".control", "run", "set wr_singlescale", f"wrdata {name}.txt v(src) v(rfout)",
             "rusage trantime accept rejected", ".endc"])
 
 
-def transients(session, table, wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
-    """Wake-up and step runs, all at once, each loading its own entries.
+# ---------------------------------------------------------------------------
+# Reads
+# ---------------------------------------------------------------------------
 
-    Returns, for every wake-up, the windows' times after enable and their S21 each divided by the
-    final window of its own run, ending in the final window at 1; and for every step run the S21
-    of its states.
-    """
-    if sum(step_runs, []) != STATES:
-        raise SimulationError("the step runs must hold the stepped states once each, in order")
-    vvp = build_logic(session)
-    plans, decks = [], []
-    for index, (first, other) in enumerate(wake_runs):
-        for part in range(WAKE_PARTS):
-            plan = wake_plan([(state, *table[state]) for state in (first, other)], first, other, part)
-            plans.append(plan)
-            name = f"wake{index}_{part}"
-            decks.append((name, transient_deck(session, plan, name, vvp, WAKE_RELTOL), PARENTS))
-    for index, states in enumerate(step_runs):
-        plan = step_plan([(state, *table[state]) for state in states], states)
-        plans.append(plan)
-        decks.append((f"step{index}", transient_deck(session, plan, f"step{index}", vvp, STEP_RELTOL), PARENTS))
-    for text in session.run_together(decks):
-        if re.search(r"(?im)^.*d_cosim.*error", text):
-            raise SimulationError("d_cosim reported an error")
-
-    results = []
-    for (name, _, _), (_, _, enable, windows) in zip(decks, plans):
-        rows = read_rows(session.path(f"{name}.txt"), 3)
-        if name.startswith("wake"):
-            s21 = np.array([window_s21(rows, start, length, WAKE_READ) for start, length in windows])
-            results.append((np.array([start for start, _ in windows]) - enable, s21))
-        else:
-            results.append(np.array([window_s21(rows, start, length) for start, length in windows]))
-    split = len(wake_runs) * WAKE_PARTS
-    wakes = [join_parts(results[first:first + WAKE_PARTS]) for first in range(0, split, WAKE_PARTS)]
-    return wakes, results[split:]
+def step_frequency(time, start, stop, freq=FREQ):
+    """Frequency that trapezoidal steps over [start, stop] carry for a tone of freq, as a time-weighted mean."""
+    time = np.asarray(time, dtype=float)
+    points = time[(time >= start) & (time <= stop)]
+    if points.size < 2:
+        raise measure.MeasureError(f"no time steps between {start:g} and {stop:g} s")
+    steps = np.diff(points)
+    if np.any(steps <= 0):
+        raise measure.MeasureError("time does not ascend")
+    angle = np.pi * freq * steps
+    if np.any(angle >= np.pi / 2):
+        raise measure.MeasureError("a time step spans half a period of the tone")
+    return float(freq * np.sum(steps * np.tan(angle) / angle) / np.sum(steps))
 
 
-def join_parts(parts):
-    """One wake-up from its runs: each run's windows over its own final window, then the final at 1."""
-    finals = [times[-1] for times, _ in parts]
-    if not np.allclose(finals, finals[0], rtol=1e-9, atol=0):
-        raise SimulationError("the runs of one wake-up end on different final windows")
-    times = np.concatenate([times[:-1] for times, _ in parts] + [[finals[0]]])
-    ratios = np.concatenate([s21[:-1] / s21[-1] for _, s21 in parts] + [[1.0 + 0j]])
-    order = np.argsort(times, kind="stable")
-    if np.any(np.diff(times[order]) <= 0):
-        raise SimulationError("two runs of one wake-up read the same window")
-    return times[order], ratios[order]
-
-
-def measure_amplitude():
-    return 2 * np.sqrt(2 * 50 * 10 ** (TONE_DBM / 10) / 1e3)
-
-
-def window_s21(rows, start, length=WINDOW, read=READ):
-    """Transmission over the read window at the end of a tone window, from the source and output phasors."""
+def window_read(rows, start, length=WINDOW, read=READ):
+    """S21 over the read at the end of a tone window, and the frequency that its time steps carry."""
     time = rows[:, 0]
-    read = (start + length - read - RAMP, start + length - RAMP)
-    source = measure.tone_phasor(time, rows[:, 1], FREQ, *read)
-    out = measure.tone_phasor(time, rows[:, 2], FREQ, *read)
-    return 2 * out / source
+    stop = start + length - RAMP
+    begin = stop - read
+    source = measure.tone_phasor(time, rows[:, 1], FREQ, begin, stop)
+    out = measure.tone_phasor(time, rows[:, 2], FREQ, begin, stop)
+    return 2 * out / source, step_frequency(time, begin - HISTORY, stop)
 
 
-def small_signal(session, pairs):
-    _, s21 = element.element_s(session, pairs)
-    return s21
+class SmallSignal:
+    """S21 of each state over the band, at any frequency inside it, by splines of gain and phase."""
+
+    def __init__(self, frequencies, s21):
+        frequencies = np.asarray(frequencies, dtype=float)
+        s21 = np.asarray(s21, dtype=complex)
+        if s21.ndim != 2 or s21.shape[1] != frequencies.size or frequencies.size < 4:
+            raise SimulationError(f"small-signal S21 of shape {s21.shape} over {frequencies.size} frequencies")
+        if not (np.all(np.isfinite(s21)) and np.all(s21 != 0)):
+            raise SimulationError("the small-signal S21 holds zero or non-finite values")
+        if np.any(np.diff(frequencies) <= 0):
+            raise SimulationError("the small-signal frequencies do not ascend")
+        self.band = frequencies[[0, -1]]
+        self.gain = CubicSpline(frequencies, measure.db20(s21), axis=1)
+        self.phase = CubicSpline(frequencies, np.unwrap(np.angle(s21), axis=1), axis=1)
+
+    def __call__(self, index, freq):
+        if not self.band[0] <= freq <= self.band[1]:
+            raise SimulationError(f"{freq / 1e9:.4g} GHz lies outside the small-signal band")
+        return 10 ** (self.gain(freq)[index] / 20) * np.exp(1j * self.phase(freq)[index])
 
 
-def compare(tran, small):
-    error_db = measure.db20(tran) - measure.db20(small)
-    error_deg = measure.wrap_deg(np.degrees(np.angle(tran / small)))
-    ok = (np.abs(error_db) <= TOL_DB) & (np.abs(error_deg) <= TOL_DEG)
-    return ok, error_db, error_deg
+def compare(ratio):
+    """Each ratio of a read to its small-signal S21 within TOL_DB and TOL_DEG, with the errors."""
+    ratio = np.asarray(ratio, dtype=complex)
+    error_db = measure.db20(ratio)
+    error_deg = measure.wrap_deg(np.degrees(np.angle(ratio)))
+    return (np.abs(error_db) <= TOL_DB) & (np.abs(error_deg) <= TOL_DEG), error_db, error_deg
 
 
-def run(session, report=print):
-    table = element.nominal_pairs()
-    wakes, steps = transients(session, table)
-    small = small_signal(session, [table[state] for state in STATES])
+def figures(last, wakes, switches):
+    """states_ok, and the worst wake-up and switching times with each series' own.
 
-    stepped = np.concatenate(steps)
-    wakeups = [measure.settle_time(times, s21, s21[-1], TOL_DB, TOL_DEG) for times, s21 in wakes]
-    ok, error_db, error_deg = compare(stepped, small)
+    last maps each state to the ratio of its last read to small-signal; wakes and switches hold
+    (state, times after the strobe, ratios) for every series. A series settles at the first window
+    from which every later one stays within tolerance.
+    """
+    ok, _, _ = compare([last[state] for state in STATES])
+    wake = [measure.settle_time(times, ratios, 1.0, TOL_DB, TOL_DEG) for _, times, ratios in wakes]
+    switch = [measure.settle_time(times, ratios, 1.0, TOL_DB, TOL_DEG) for _, times, ratios in switches]
+    if not wake or not switch:
+        raise SimulationError("no wake-up or no switching step was read")
+    return {"states_ok": int(ok.sum()), "wakeup_ns": max(wake) * 1e9, "switch_ns": max(switch) * 1e9}, wake, switch
 
-    for state, good, delta_db, delta_deg, value in zip(STATES, ok, error_db, error_deg, stepped):
-        pair = table[state]
-        report(f"state {state:2d} codes {pair[0]:3d} {pair[1]:3d}: |S21| {measure.db20(value):6.2f} dB, "
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def progress(step):
+    print(f"function: {step}", flush=True)
+
+
+def check_runs(wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
+    states = sorted([first for first, _ in wake_runs] + [state for run in step_runs for state in run])
+    if states != sorted(STATES) or len(wake_runs) + len(step_runs) > PROCESSES:
+        raise SimulationError(f"the runs must read each of the states {STATES} once, in at most {PROCESSES} processes")
+
+
+def simulate(session, table, wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
+    """The runs and the states' small-signal sweep, at most PROCESSES ngspice processes at once.
+
+    Returns the runs' plans with their records, and the small-signal S21 of STATES.
+    """
+    check_runs(wake_runs, step_runs)
+    vvp = build_logic(session)
+    plans = [wake_plan(first, other, table) for first, other in wake_runs]
+    plans += [step_plan(states, table) for states in step_runs]
+    names = [f"wake{index}" for index in range(len(wake_runs))] + [f"step{index}" for index in range(len(step_runs))]
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        done = [pool.submit(session.run, name, transient_deck(session, plan, name, vvp))
+                for name, plan in zip(names, plans)]
+        sweep = pool.submit(element.element_sweep, session, [table[state] for state in STATES], len(STATES))
+        texts = [job.result() for job in done]
+        _, band = sweep.result()
+    for name, text in zip(names, texts):
+        if re.search(r"(?im)^.*d_cosim.*error", text):
+            raise SimulationError(f"{name}: d_cosim reported an error")
+    records = [read_rows(session.path(f"{name}.txt"), 3) for name in names]
+    return list(zip(plans, records)), SmallSignal(element.band(), band[:, :, 1, 0])
+
+
+def evaluate(runs, small):
+    """Reads of every series against small-signal: the states' last reads and each series' ratios."""
+    last, wakes, switches = {}, [], []
+    for (_, _, _, series, _), rows in runs:
+        for kind, state, strobe, starts in series:
+            reads = [window_read(rows, start) for start in starts]
+            ratios = np.array([s21 / small(STATES.index(state), freq) for s21, freq in reads])
+            last[state] = (reads[-1], ratios[-1])
+            (wakes if kind == "wake" else switches).append((state, starts - strobe, ratios))
+    return last, wakes, switches
+
+
+def report_series(report, label, entries, times):
+    for (state, after, ratios), time in zip(entries, times):
+        report(f"{label} to state {state}: {time * 1e9:.0f} ns")
+        report("  window ns, dB and deg from small-signal: " + ", ".join(
+            f"{at * 1e9:.0f} {measure.db20(ratio):+.2f} {np.degrees(np.angle(ratio)):+.1f}"
+            for at, ratio in zip(after, ratios)))
+
+
+def run(session, report=print, step=progress):
+    part = finaltest.trim_at_final_test(session, step, GRID_PARTS)
+    table = {state: part.pairs[state] for state in STATES}
+    step(f"trimmed at {finaltest.TEMP:g} C and {finaltest.VDD:g} V, floor {part.floor:.2f} dB")
+    runs, small = simulate(session, table)
+    step("runs and small-signal sweep done")
+    last, wakes, switches = evaluate(runs, small)
+
+    ok, error_db, error_deg = compare([last[state][1] for state in STATES])
+    for state, good, delta_db, delta_deg in zip(STATES, ok, error_db, error_deg):
+        (s21, freq), _ = last[state]
+        c1, c2 = table[state]
+        report(f"state {state:2d} codes {c1:3d} {c2:3d}: |S21| {measure.db20(s21):6.2f} dB at {freq / 1e9:.3f} GHz, "
                f"against small-signal {delta_db:+.2f} dB {delta_deg:+.2f} deg {'ok' if good else 'MISSED'}")
-    for (first, _), wakeup, (times, s21) in zip(WAKE_RUNS, wakeups, wakes):
-        report(f"wake-up to state {first}: {wakeup * 1e9:.0f} ns")
-        report("  window ns, dB and deg from final: " + ", ".join(
-            f"{time * 1e9:.0f} {measure.db20(value):+.2f} {np.degrees(np.angle(value)):+.1f}"
-            for time, value in zip(times[:-1], s21[:-1] / s21[-1])))
     report(f"states_ok = {int(ok.sum())}")
-    report(f"wakeup_ns = {max(wakeups) * 1e9:.6g}")
-    return int(ok.sum()), max(wakeups)
+    values, wake, switch = figures({state: ratio for state, (_, ratio) in last.items()}, wakes, switches)
+    report_series(report, "wake-up", wakes, wake)
+    report_series(report, "switch", switches, switch)
+    for name in ("wakeup_ns", "switch_ns"):
+        report(f"{name} = {values[name]:.6g}")
+    return values
 
 
 def main():
     try:
         run(Session.from_signoff())
-    except (SimulationError, measure.MeasureError) as failure:
+    except (SimulationError, measure.MeasureError, trim.GridError) as failure:
         print(f"function failed: {failure}", file=sys.stderr)
         return 1
     return 0

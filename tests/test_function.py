@@ -1,79 +1,206 @@
 # ============================================================================
-# test_function.py  Tone windows of the function bench
+# test_function.py  Runs, tone windows and figures of the function bench
 # ============================================================================
 import re
 
 import numpy as np
 import pytest
 
-from pudrin import function, scan
+from pudrin import function, measure, scan
 from pudrin.ngspice import ROOT
 
-ENTRIES = [(0, 65, 35), (16, 32, 57)]
+FREQ = function.FREQ
+TABLE = {state: (state + 3, 100 - state) for state in function.STATES}
 
 
-def test_wake_windows_every_10_ns_then_final():
-    read = []
-    for part in range(function.WAKE_PARTS):
-        _, events, enable, windows = function.wake_plan(ENTRIES, 0, 16, part)
-        after = np.array([start for start, _ in windows]) - enable
-        assert after[-1] == pytest.approx(490e-9)
-        read += list(after[:-1])
-        assert all(length == function.WAKE_WINDOW for _, length in windows)
-        # enabled only after the second change of state
-        assert enable == pytest.approx(events["update1"] + 100e-9)
-        assert windows[-1][0] + windows[-1][1] <= events["stop"]
-    assert np.allclose(sorted(read), np.arange(10, 201, 10) * 1e-9)
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def test_wake_run_reads_every_10_ns_up_to_200_ns_after_enable():
+    _, events, enable, series, stop = function.wake_plan(0, 16, TABLE)
+    [(kind, state, strobe, starts)] = series
+    assert (kind, state, strobe) == ("wake", 0, enable)
+    # changed twice while disabled, enabled 100 ns after the second change
+    assert events["update0"] < events["update1"] < enable
+    assert enable == pytest.approx(events["update1"] + 100e-9)
+    assert np.allclose(starts - enable, np.arange(10, 201, 10) * 1e-9)
+    assert stop == pytest.approx(starts[-1] + function.WINDOW + function.STOP_AFTER)
 
 
-def test_wake_plan_refuses_a_part_that_does_not_exist():
-    with pytest.raises(function.SimulationError):
-        function.wake_plan(ENTRIES, 0, 16, function.WAKE_PARTS)
-
-
-def test_join_parts_normalises_each_run_by_its_own_final():
-    first = (np.array([10e-9, 30e-9, 490e-9]), np.array([2.0, 4.0, 4.0]))
-    second = (np.array([20e-9, 40e-9, 490e-9]), np.array([1j, 2j, 2j]))
-    times, ratios = function.join_parts([first, second])
-    assert np.allclose(times, [10e-9, 20e-9, 30e-9, 40e-9, 490e-9])
-    assert np.allclose(ratios, [0.5, 0.5, 1.0, 1.0, 1.0])
-
-
-def test_join_parts_refuses_mismatched_or_repeated_windows():
-    first = (np.array([10e-9, 490e-9]), np.array([1.0, 1.0]))
-    with pytest.raises(function.SimulationError):
-        function.join_parts([first, (np.array([20e-9, 480e-9]), np.array([1.0, 1.0]))])
-    with pytest.raises(function.SimulationError):
-        function.join_parts([first, (np.array([10e-9, 490e-9]), np.array([1.0, 1.0]))])
-
-
-def test_step_windows_close_each_dwell():
-    states = [0, 16]
-    _, events, enable, windows = function.step_plan(ENTRIES, states)
+def test_step_run_is_enabled_before_the_scan_and_reads_after_every_update():
+    _, events, enable, series, stop = function.step_plan((4, 20, 12), TABLE)
     assert enable < events["frame0"]
-    for k, (start, length) in enumerate(windows):
-        assert length == function.WINDOW
-        assert start > events[f"update{k}"] + 150e-9
-        assert start + length == pytest.approx(events[f"update{k}"] + function.DWELL - 10e-9)
+    assert [(kind, state) for kind, state, _, _ in series] == [("switch", 4), ("switch", 20), ("switch", 12)]
+    for k, (_, _, strobe, starts) in enumerate(series):
+        assert strobe == events[f"update{k}"]
+        assert np.allclose(starts - strobe, np.arange(10, 71, 10) * 1e-9)
+    for (_, _, _, starts), following in zip(series, series[1:]):
+        assert starts[-1] + function.WINDOW <= following[2]
+    assert stop == pytest.approx(series[-1][3][-1] + function.WINDOW + function.STOP_AFTER)
 
 
-def test_window_s21_reads_a_known_tone():
-    freq = function.FREQ
-    time = np.arange(0, 2e-9, 1 / freq / 64)
-    start = 0.5e-9
-    source = np.sin(2 * np.pi * freq * time)
-    out = 0.5 * 1.5 * np.sin(2 * np.pi * freq * time - np.radians(30))
-    s21 = function.window_s21(np.column_stack([time, source, out]), start, function.WAKE_WINDOW, function.WAKE_READ)
-    assert abs(s21) == pytest.approx(1.5, rel=1e-6)
-    assert np.degrees(np.angle(s21)) == pytest.approx(-30, abs=1e-4)
+def test_windows_that_run_into_the_next_update_fail(monkeypatch):
+    monkeypatch.setattr(function, "SWITCH_SERIES", np.arange(10, 81, 10) * 1e-9)
+    with pytest.raises(function.SimulationError, match="next update"):
+        function.step_plan((4, 20), TABLE)
+
+
+def test_runs_read_every_state_once():
+    function.check_runs()
+    with pytest.raises(function.SimulationError):
+        function.check_runs([(0, 16), (16, 0)], [(4, 20, 12), (8, 24, 24)])
+    with pytest.raises(function.SimulationError):
+        function.check_runs([(0, 16)], [(4, 20, 12), (8, 24, 28)])
+    with pytest.raises(function.SimulationError):
+        function.check_runs([(0, 16), (16, 0)], [(4, 20), (12,), (8, 24, 28)])
 
 
 def test_overlapping_windows_fail():
-    waves, events = scan.stimulus(ENTRIES, 0, [0, 16])
-    plan = (waves, events, 0.0, [(1e-6, 0.7e-9), (1e-6 + 0.5e-9, 0.7e-9)])
+    waves, events = scan.stimulus([(0, 65, 35)], 0, [0])
+    series = [("switch", 0, 1e-6, np.array([1e-6, 1e-6 + 0.5e-9]))]
     with pytest.raises(function.SimulationError, match="overlap"):
-        function.transient_deck(None, plan, "x", "x.vvp", 1e-4)
+        function.transient_deck(None, (waves, events, 0.0, series, 2e-6), "x", "x.vvp")
 
+
+# ---------------------------------------------------------------------------
+# Reads
+# ---------------------------------------------------------------------------
+
+def test_uniform_steps_carry_the_bilinear_frequency():
+    step = 1 / FREQ / 14
+    time = np.arange(0, 1e-9, step)
+    expected = FREQ * np.tan(np.pi * FREQ * step) / (np.pi * FREQ * step)
+    assert function.step_frequency(time, 0, 1e-9) == pytest.approx(expected, rel=1e-12)
+    assert expected / FREQ - 1 == pytest.approx(0.0170, abs=2e-4)
+
+
+def test_step_frequency_weights_each_step_by_its_length():
+    fine, coarse = 1 / FREQ / 100, 1 / FREQ / 14
+    time = np.concatenate([np.arange(0, 0.3e-9, fine), 0.3e-9 + np.arange(0, 0.1e-9, coarse)])
+    steps = np.diff(time)
+    angle = np.pi * FREQ * steps
+    expected = FREQ * np.sum(steps * np.tan(angle) / angle) / np.sum(steps)
+    assert function.step_frequency(time, 0, 1e-9) == pytest.approx(expected, rel=1e-12)
+    assert function.step_frequency(time, 0, 0.29e-9) < expected < function.step_frequency(time, 0.31e-9, 1e-9)
+
+
+def test_step_frequency_refuses_coarse_or_missing_steps():
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        function.step_frequency(np.arange(0, 1e-9, 1 / FREQ / 1.5), 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="no time steps"):
+        function.step_frequency(np.arange(0, 1e-9, 1e-12), 2e-9, 3e-9)
+
+
+def tone_record(gain, phase_deg, points_per_period=40, start=0.5e-9, stop=2e-9):
+    time = np.arange(0, stop, 1 / FREQ / points_per_period)
+    gate = (time >= start).astype(float)
+    source = gate * np.sin(2 * np.pi * FREQ * time)
+    out = 0.5 * gain * gate * np.sin(2 * np.pi * FREQ * time + np.radians(phase_deg))
+    return np.column_stack([time, source, out])
+
+
+def test_window_read_of_a_known_tone():
+    rows = tone_record(1.5, -30)
+    s21, freq = function.window_read(rows, 1.0e-9)
+    assert abs(s21) == pytest.approx(1.5, rel=1e-6)
+    assert np.degrees(np.angle(s21)) == pytest.approx(-30, abs=1e-4)
+    step = 1 / FREQ / 40
+    assert freq == pytest.approx(FREQ * np.tan(np.pi * FREQ * step) / (np.pi * FREQ * step), rel=1e-9)
+
+
+def test_window_read_takes_the_end_of_the_window():
+    rows = tone_record(1.5, -30)
+    late = rows[:, 0] > 1.0e-9 + function.WINDOW - function.RAMP
+    rows[late, 2] *= 10
+    s21, _ = function.window_read(rows, 1.0e-9)
+    assert abs(s21) == pytest.approx(1.5, rel=1e-6)
+    rows[(rows[:, 0] > 1.3e-9) & ~late, 2] *= 2
+    assert abs(function.window_read(rows, 1.0e-9)[0]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_window_read_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        function.window_read(tone_record(1.5, -30), 1.9e-9)
+
+
+DELAY = 150e-12
+
+
+def delayed(frequencies, gains_db=(10.0, 4.0)):
+    return np.array([10 ** (gain / 20) * np.exp(-2j * np.pi * frequencies * DELAY) for gain in gains_db])
+
+
+def test_small_signal_between_the_band_points():
+    band = np.arange(24e9, 32.01e9, 0.25e9)
+    small = function.SmallSignal(band, delayed(band))
+    for index, gain in enumerate((10.0, 4.0)):
+        value = small(index, 28.37e9)
+        assert measure.db20(value) == pytest.approx(gain, abs=1e-9)
+        assert np.angle(value / delayed(np.array([28.37e9]))[index, 0]) == pytest.approx(0, abs=1e-6)
+
+
+def test_small_signal_refuses_garbled_sweeps_and_frequencies_outside():
+    band = np.arange(24e9, 32.01e9, 0.25e9)
+    with pytest.raises(function.SimulationError, match="outside"):
+        function.SmallSignal(band, delayed(band))(0, 33e9)
+    with pytest.raises(function.SimulationError, match="shape"):
+        function.SmallSignal(band[:-1], delayed(band))
+    broken = delayed(band)
+    broken[1, 5] = np.nan
+    with pytest.raises(function.SimulationError, match="non-finite"):
+        function.SmallSignal(band, broken)
+    with pytest.raises(function.SimulationError, match="ascend"):
+        function.SmallSignal(band[::-1], delayed(band))
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def settling(tau, times=function.WAKE_SERIES):
+    """Ratios to final of a series whose phase error of -60 degrees decays with tau."""
+    return np.exp(-1j * np.radians(60) * np.exp(-times / tau))
+
+
+def test_compare_limits_in_both_directions():
+    ratios = [10 ** (0.9 / 20), 10 ** (-1.1 / 20), np.exp(2.9j * np.pi / 180), np.exp(-3.1j * np.pi / 180)]
+    ok, error_db, error_deg = function.compare(ratios)
+    assert list(ok) == [True, False, True, False]
+    assert error_db[1] == pytest.approx(-1.1)
+    assert error_deg[3] == pytest.approx(-3.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_worst_series_in_either_order(order):
+    last = {state: 1.0 + 0j for state in function.STATES}
+    last[8] = np.exp(4j * np.pi / 180)
+    times = function.WAKE_SERIES
+    # -60 exp(-t/tau) falls within 3 degrees where t > tau ln 20, so 30 and 60 ns for tau 10 and 20 ns
+    wakes = [(0, times, settling(10e-9)), (16, times, settling(20e-9))][::order]
+    switches = [(12, times, settling(5e-9)), (4, times, settling(15e-9))][::order]
+    values, wake, switch = function.figures(last, wakes, switches)
+    assert values == {"states_ok": 7, "wakeup_ns": pytest.approx(60), "switch_ns": pytest.approx(50)}
+    assert sorted(wake) == pytest.approx([30e-9, 60e-9])
+    assert sorted(switch) == pytest.approx([20e-9, 50e-9])
+
+
+def test_a_series_that_never_settles_fails():
+    last = {state: 1.0 + 0j for state in function.STATES}
+    times = function.WAKE_SERIES
+    with pytest.raises(measure.MeasureError, match="last window"):
+        function.figures(last, [(0, times, settling(10e-9))], [(4, times, settling(300e-9))])
+
+
+def test_figures_need_both_kinds_of_series():
+    last = {state: 1.0 + 0j for state in function.STATES}
+    with pytest.raises(function.SimulationError, match="no wake-up"):
+        function.figures(last, [(0, function.WAKE_SERIES, settling(10e-9))], [])
+
+
+# ---------------------------------------------------------------------------
+# Logic in the deck
+# ---------------------------------------------------------------------------
 
 def rtl_bits(direction, form):
     """Bits of the RTL ports of one direction, in declaration order and buses MSB first."""
