@@ -27,13 +27,14 @@ WAKE_RUNS = [(0, 16), (16, 0)]
 STEP_RUNS = [(4, 20, 12), (8, 24, 28)]
 ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
-# Tone windows every 10 ns after enable up to 200 ns, and after each step up to 70 ns. Every step
-# at slow_cold settled within 50 ns and then moved by less than 0.2 degrees up to 200 ns, and
-# windows cost time: 20 windows a run and a 10 minute bench leave the steps seven each.
+# Tone windows every 10 ns, up to 200 ns after enable and up to 80 ns after a step. Every step
+# had settled within 60 ns at the three corners, and at slow_cold moved by at most 0.5 degrees and
+# 0.05 dB from 70 to 200 ns, while each window costs a run about 15 s. A wake-up or step that is
+# not within tolerance at its last window fails the bench.
 WAKE_SERIES = np.arange(10, 201, 10) * 1e-9
-SWITCH_SERIES = np.arange(10, 71, 10) * 1e-9
+SWITCH_SERIES = np.arange(10, 81, 10) * 1e-9
 WAKE_DWELL = 200e-9
-STEP_DWELL = 80e-9
+STEP_DWELL = 90e-9
 # a run stops just after its last read, without the ring-down
 STOP_AFTER = 10e-12
 PROCESSES = 4
@@ -53,10 +54,10 @@ EDGE = 100e-12
 # so a read is compared with the small-signal S21 at that frequency. The steps over the read and
 # the 0.2 ns before it, about two time constants of the loads, set it.
 HISTORY = 0.2e-9
-# gear damps a 28 GHz tone unless it takes about 80 points a period. With the frequency that the
-# steps carry taken into account, trapezoidal steps of 14 points a period read the settled element
-# within 0.1 degree of steps of 100 points a period, and the looser charge and current tolerances
-# cut the rejected steps to a quarter.
+# gear damps a 28 GHz tone unless it takes about 80 points a period. Compared at the frequency that
+# their steps carry, trapezoidal steps of 14 points a period read the settled element within 0.1
+# degree of steps of 100 points a period, so the tolerances are loosened to cut the time points
+# of a window by four. XSPICE holds trtol at 1 in these decks in any case.
 OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 klu"
 TOL_DB = 1.0
 TOL_DEG = 3.0
@@ -218,19 +219,28 @@ def compare(ratio):
     return (np.abs(error_db) <= TOL_DB) & (np.abs(error_deg) <= TOL_DEG), error_db, error_deg
 
 
-def figures(last, wakes, switches):
-    """states_ok, and the worst wake-up and switching times with each series' own.
+def settling_times(series):
+    """Time of each series' first window from which every later one is within tolerance of
+    small-signal, or None for a series whose last window is not.
 
-    last maps each state to the ratio of its last read to small-signal; wakes and switches hold
-    (state, times after the strobe, ratios) for every series. A series settles at the first window
-    from which every later one stays within tolerance.
+    Each series is (state, times after its strobe, ratios of its reads to small-signal).
     """
-    ok, _, _ = compare([last[state] for state in STATES])
-    wake = [measure.settle_time(times, ratios, 1.0, TOL_DB, TOL_DEG) for _, times, ratios in wakes]
-    switch = [measure.settle_time(times, ratios, 1.0, TOL_DB, TOL_DEG) for _, times, ratios in switches]
-    if not wake or not switch:
-        raise SimulationError("no wake-up or no switching step was read")
-    return {"states_ok": int(ok.sum()), "wakeup_ns": max(wake) * 1e9, "switch_ns": max(switch) * 1e9}, wake, switch
+    times = []
+    for _, after, ratios in series:
+        ok, _, _ = compare(ratios)
+        times.append(measure.settle_time(after, ratios, 1.0, TOL_DB, TOL_DEG) if ok[-1] else None)
+    return times
+
+
+def worst(label, series, times):
+    """The longest settling time in ns; a series that never settled, or none at all, fails."""
+    if not series:
+        raise SimulationError(f"no {label} was read")
+    for (state, after, _), time in zip(series, times):
+        if time is None:
+            raise SimulationError(f"the {label} to state {state} is not within {TOL_DB:g} dB and {TOL_DEG:g} "
+                                  f"degrees of small-signal at its last window, {after[-1] * 1e9:.0f} ns")
+    return max(times) * 1e9
 
 
 # ---------------------------------------------------------------------------
@@ -282,9 +292,10 @@ def evaluate(runs, small):
     return last, wakes, switches
 
 
-def report_series(report, label, entries, times):
-    for (state, after, ratios), time in zip(entries, times):
-        report(f"{label} to state {state}: {time * 1e9:.0f} ns")
+def report_series(report, label, series, times):
+    for (state, after, ratios), time in zip(series, times):
+        settled = f"{time * 1e9:.0f} ns" if time is not None else f"not settled by {after[-1] * 1e9:.0f} ns"
+        report(f"{label} to state {state}: {settled}")
         report("  window ns, dB and deg from small-signal: " + ", ".join(
             f"{at * 1e9:.0f} {measure.db20(ratio):+.2f} {np.degrees(np.angle(ratio)):+.1f}"
             for at, ratio in zip(after, ratios)))
@@ -305,9 +316,12 @@ def run(session, report=print, step=progress):
         report(f"state {state:2d} codes {c1:3d} {c2:3d}: |S21| {measure.db20(s21):6.2f} dB at {freq / 1e9:.3f} GHz, "
                f"against small-signal {delta_db:+.2f} dB {delta_deg:+.2f} deg {'ok' if good else 'MISSED'}")
     report(f"states_ok = {int(ok.sum())}")
-    values, wake, switch = figures({state: ratio for state, (_, ratio) in last.items()}, wakes, switches)
+
+    wake, switch = settling_times(wakes), settling_times(switches)
     report_series(report, "wake-up", wakes, wake)
-    report_series(report, "switch", switches, switch)
+    report_series(report, "step", switches, switch)
+    values = {"states_ok": int(ok.sum()), "wakeup_ns": worst("wake-up", wakes, wake),
+              "switch_ns": worst("step", switches, switch)}
     for name in ("wakeup_ns", "switch_ns"):
         report(f"{name} = {values[name]:.6g}")
     return values

@@ -34,14 +34,14 @@ def test_step_run_is_enabled_before_the_scan_and_reads_after_every_update():
     assert [(kind, state) for kind, state, _, _ in series] == [("switch", 4), ("switch", 20), ("switch", 12)]
     for k, (_, _, strobe, starts) in enumerate(series):
         assert strobe == events[f"update{k}"]
-        assert np.allclose(starts - strobe, np.arange(10, 71, 10) * 1e-9)
+        assert np.allclose(starts - strobe, np.arange(10, 81, 10) * 1e-9)
     for (_, _, _, starts), following in zip(series, series[1:]):
         assert starts[-1] + function.WINDOW <= following[2]
     assert stop == pytest.approx(series[-1][3][-1] + function.WINDOW + function.STOP_AFTER)
 
 
 def test_windows_that_run_into_the_next_update_fail(monkeypatch):
-    monkeypatch.setattr(function, "SWITCH_SERIES", np.arange(10, 81, 10) * 1e-9)
+    monkeypatch.setattr(function, "SWITCH_SERIES", np.arange(10, 91, 10) * 1e-9)
     with pytest.raises(function.SimulationError, match="next update"):
         function.step_plan((4, 20), TABLE)
 
@@ -171,31 +171,38 @@ def test_compare_limits_in_both_directions():
     assert error_deg[3] == pytest.approx(-3.1)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_figures_take_the_worst_series_in_either_order(order):
-    last = {state: 1.0 + 0j for state in function.STATES}
-    last[8] = np.exp(4j * np.pi / 180)
+def test_settling_time_of_a_known_decay():
+    # -60 exp(-t/tau) degrees falls within 3 where t > tau ln 20: 30, 60, 20 and 50 ns
     times = function.WAKE_SERIES
-    # -60 exp(-t/tau) falls within 3 degrees where t > tau ln 20, so 30 and 60 ns for tau 10 and 20 ns
-    wakes = [(0, times, settling(10e-9)), (16, times, settling(20e-9))][::order]
-    switches = [(12, times, settling(5e-9)), (4, times, settling(15e-9))][::order]
-    values, wake, switch = function.figures(last, wakes, switches)
-    assert values == {"states_ok": 7, "wakeup_ns": pytest.approx(60), "switch_ns": pytest.approx(50)}
-    assert sorted(wake) == pytest.approx([30e-9, 60e-9])
-    assert sorted(switch) == pytest.approx([20e-9, 50e-9])
+    series = [(state, times, settling(tau)) for state, tau in ((0, 10e-9), (16, 20e-9), (4, 6.5e-9), (8, 16e-9))]
+    assert function.settling_times(series) == pytest.approx([30e-9, 60e-9, 20e-9, 50e-9])
+
+
+def test_a_late_excursion_moves_the_settling_time():
+    ratios = settling(10e-9)
+    ratios[12] *= 10 ** (1.2 / 20)
+    assert function.settling_times([(0, function.WAKE_SERIES, ratios)]) == pytest.approx([140e-9])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_series_in_either_order(order):
+    times = function.WAKE_SERIES
+    series = [(0, times, settling(10e-9)), (16, times, settling(20e-9))][::order]
+    assert function.worst("wake-up", series, function.settling_times(series)) == pytest.approx(60)
 
 
 def test_a_series_that_never_settles_fails():
-    last = {state: 1.0 + 0j for state in function.STATES}
     times = function.WAKE_SERIES
-    with pytest.raises(measure.MeasureError, match="last window"):
-        function.figures(last, [(0, times, settling(10e-9))], [(4, times, settling(300e-9))])
+    series = [(0, times, settling(10e-9)), (4, times, settling(300e-9))]
+    settled = function.settling_times(series)
+    assert settled[0] == pytest.approx(30e-9) and settled[1] is None
+    with pytest.raises(function.SimulationError, match="state 4 .* last window, 200 ns"):
+        function.worst("step", series, settled)
 
 
-def test_figures_need_both_kinds_of_series():
-    last = {state: 1.0 + 0j for state in function.STATES}
-    with pytest.raises(function.SimulationError, match="no wake-up"):
-        function.figures(last, [(0, function.WAKE_SERIES, settling(10e-9))], [])
+def test_no_series_fails():
+    with pytest.raises(function.SimulationError, match="no step"):
+        function.worst("step", [], [])
 
 
 # ---------------------------------------------------------------------------
