@@ -4,10 +4,15 @@ Pudrin is a 28 GHz phase-and-gain element for the transmit side of a 5G phased-a
 SG13G2. A reflection-type phase shifter (a lumped quadrature hybrid and two Pi reflective loads of
 sg13_lv MOS varactors and cap_cmim) covers 360 degrees in 32 states, and a two-stage npn13G2 driver
 follows it. The varactors are arrays of the kit's rfnmos units, simulated in the kit's RF mode
-(rfmode=1), whose channel and substrate loss hold their Q at 28 GHz to 2 to 9. Two 7-bit rppd string DACs set the varactors, a constant-gm bias with power-down feeds the
-driver, and a SystemVerilog table loaded by scan maps the 5-bit phase word to the two codes. Every
-part is trimmed: a Python procedure picks the 32 code pairs from a simulated 128 x 128 grid, so that
-each state sits on its 11.25 degree step and the gain holds within 1 dB across the states. A
+(rfmode=1), whose channel and substrate loss hold their Q at 28 GHz to 2 to 9. Two 7-bit rppd
+string DACs set the varactors, and a constant-gm bias with power-down feeds the driver. The
+varactor bias follows the varactor: vmid is a replica of the varactor unit, and the bias feeds each
+string and the replica with currents weighted to widen with temperature as the varactor's C(V)
+transition widens, so the Vgs of each code ignores vdd. A SystemVerilog table loaded by scan maps
+the 5-bit phase word to the two codes. Every part is trimmed once, at final test (27 C, 1.2 V): a
+Python procedure picks the 32 code pairs from a simulated 128 x 128 grid, so that each state sits
+on its 11.25 degree step and the gain holds within 1 dB across the states, and that table holds
+from -40 to 85 C and from 1.14 to 1.26 V. A
 Verilog-A model of the element, built from block runs at each corner, serves system simulation,
 and the datasheet is `doc/datasheet.md`.
 
@@ -17,12 +22,13 @@ and the datasheet is `doc/datasheet.md`.
  phase[4:0], update ─┐
  scan in and out ───► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
                                    ──c2[6:0]──► dac7 ──t2──┤  (2 kohm to each C2 node)
- en ──► vmid ─────────────────────────────────────vm─────┤  (far terminal of every varactor)
+ en ──► vmid (replica of the varactor unit) ──────vm─────┤  (far terminal of every varactor)
                          ┌─ thru ─► pi_load A (C1 ─ L1 + Cs ─ C2) ◄┤
  rfin ─ Cin ─► hybrid ───┤                                          │
                          └─ cpl ──► pi_load B (C1 ─ L1 + Cs ─ C2) ◄┘
                hybrid iso ─ Cc ─► input match ─► Q1 ─► Q2 ─► L match ─► rfout
  en ──► bias (beta multiplier) ── i1 (constant gm), i2 (flat) ──► Qr1, Qr2 ──► base feeds under 300 ohm
+                               └─ it1, it2 ──► top of each dac7 string, iv ──► vmid (weighted PTAT)
 ```
 
 ## Results
@@ -127,7 +133,7 @@ Two more targets are run by hand, outside CI, and their results are committed.
 
 | Command | What it does |
 |---|---|
-| `make nominal COMMIT=<hash>` | Runs the element at typical and writes `pudrin/nominal_table.csv`, the nominal code table that the figures before trim, `function` and `p1db` use |
+| `make nominal COMMIT=<hash>` | Runs the element at typical and writes `pudrin/nominal_table.csv`, the nominal code table that the figures before trim and the model use |
 | `make crossings COMMIT=<hash>` | Runs the shortest bench of every block at the crossings of the specification's ranges and writes `doc/crossings.md` |
 | `make plots` | Draws both leaves and writes their pictures `doc/pi_core.png` and `doc/drv_core.png` |
 | `make datasheet-plots` | Writes the datasheet's plots of the states, the band and the compression from the last `signoff run signoff/pudrin.toml` |
@@ -144,7 +150,7 @@ Two more targets are run by hand, outside CI, and their results are committed.
 | `model/` | `pudrin.va`, the Verilog-A model of the element, compiled by OpenVAF |
 | `flow/` | The OpenROAD flow's design configuration, constraints and timing script of `pudrin_ctrl` |
 | `benches/` | Plain ngspice decks `varactor`, `idd`, `startup`, `stability`, the element netlist with its code sources, and the SystemVerilog testbenches of the logic |
-| `pudrin/` | Trim, the Pi-load equations, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, the model's sweep, the datasheet curves, and the command benches `element`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db`, `model`, `logic`, `flow` |
+| `pudrin/` | Trim, the Pi-load equations, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, the model's sweep, the datasheet curves, a part's trim at the final-test condition, and the command benches `element`, `hold`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db`, `model`, `logic`, `flow` |
 | `signoff/` | The three configurations, their locked limits and the open items |
 | `tests/` | pytest tests of the trim, the Pi-load equations, the measurements, the tap reads, the Touchstone files, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge, the extracted pi_core's unit, the driver's compression bench, the model's reductions, the sweep, the logic and flow benches' readers and the datasheet curves, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, design notes, the review table, the crossings, the sweep, the run times, and the plots with their scripts |

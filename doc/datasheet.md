@@ -6,24 +6,29 @@ Pudrin is the transmit phase-and-gain element of a 5G phased-array chip on IHP S
 reflection-type phase shifter covers 360 degrees in 32 states of 11.25 degrees at 28 GHz, and a
 two-stage npn13G2 driver follows it. The phase shifter is a lumped quadrature hybrid closed by two
 Pi reflective loads, each an L1 of 500 pH between two arrays of 18 rfnmos varactor units and a
-0.82 pF series cap_cmim. Two 7-bit rppd string DACs set the two varactors of both loads, a gated
-divider holds their far terminals at mid-rail, and a constant-gm bias with power-down feeds the
-driver. A table of 32 code pairs, loaded by scan, maps the 5-bit phase word to the DAC codes.
+0.82 pF series cap_cmim. Two 7-bit rppd string DACs set the two varactors of both loads, a
+replica of the varactor unit holds their far terminals near mid-rail, and a constant-gm bias with
+power-down feeds the driver. The bias also feeds each string and the replica with currents
+weighted to widen with temperature as the varactor's C(V) transition widens, so the Vgs of every
+code follows the varactor and ignores vdd. A table of 32 code pairs, loaded by scan, maps the
+5-bit phase word to the DAC codes.
 
-Every part is trimmed. The trim picks, for each state, the code pair that puts the state on its
-11.25 degree step at one common gain, so the gain holds within 1 dB across the states. The element
-runs from 1.2 V plus or minus 5 % between -40 and 85 C and draws about 10 mA when enabled.
+Every part is trimmed once, at final test (27 C, 1.2 V). The trim picks, for each state, the code
+pair that puts the state on its 11.25 degree step at one common gain, so the gain holds within
+1 dB across the states, and that table holds the rows from -40 to 85 C and from 1.14 to 1.26 V.
+The element runs from 1.2 V plus or minus 5 % and draws about 10 mA when enabled.
 
 ```
  phase[4:0], update ─┐
  scan in and out ───► pudrin_ctrl ──c1[6:0]──► dac7 ──t1──┐  (2 kohm to each C1 node)
                                    ──c2[6:0]──► dac7 ──t2──┤  (2 kohm to each C2 node)
- en ──► vmid ─────────────────────────────────────vm─────┤  (far terminal of every varactor)
+ en ──► vmid (replica of the varactor unit) ──────vm─────┤  (far terminal of every varactor)
                          ┌─ thru ─► pi_load A (C1 ─ L1 + Cs ─ C2) ◄┤
  rfin ─ Cin ─► hybrid ───┤                                          │
                          └─ cpl ──► pi_load B (C1 ─ L1 + Cs ─ C2) ◄┘
                hybrid iso ─ Cc ─► input match ─► Q1 ─► Q2 ─► L match ─► rfout
  en ──► bias (beta multiplier) ── i1 (constant gm), i2 (flat) ──► Qr1, Qr2 ──► base feeds under 300 ohm
+                               └─ it1, it2 ──► top of each dac7 string, iv ──► vmid (weighted PTAT)
 ```
 
 ## 2 Ports
