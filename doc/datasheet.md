@@ -160,6 +160,26 @@ At final test the same procedure runs on a measured grid, as follows.
 This sequence has not been simulated as a whole. The loader and its read-back are verified by the
 logic testbench (section 11), and the pick by the element bench at every corner and sample.
 
+### 6.1 What one trim holds
+
+A part is trimmed once, at final test, and carries its table over temperature and supply. The
+varactor bias makes that possible: vmid is the Vgs of ten varactor units in a diode plus an rppd
+drop, and each DAC string hangs from vss on a current from the bias, so the Vgs of every code
+(vmid less its tap) follows the middle of the varactor's C(V), which falls about 0.35 mV/K, and
+widens with its transition, about 0.85 times at -40 C and 1.15 times at 85 C, and moves little
+with vdd. The `hold` bench trims each corner's process at 27 C and 1.2 V, applies the table at the
+corner's own temperature and supply, and again with vdd 10 mV higher. Its figures are given below
+(`signoff sim` on commit ec28115, extracted core with dac7, bias and vmid on their schematics).
+
+| Corner | RMS phase error | Gain spread | S21 min | Supply pushing |
+|---|---|---|---|---|
+| slow_cold (trimmed at ss, 27 C, 1.2 V) | 0.93 deg | 0.77 dB | 6.47 dB | 0.34 deg / 10 mV |
+| fast_hot (trimmed at ff, 27 C, 1.2 V) | 1.74 deg | 0.88 dB | 13.70 dB | 0.28 deg / 10 mV |
+
+With the ratiometric DAC and divider that came before, the same bench gave 51.5 and 30.9 degrees
+rms. The window of temperature and supply over which one trim holds the rows at tt is given by
+the crossings in `doc/crossings.md`.
+
 ## 7 Phase states
 
 The trimmed states at 28 GHz at each corner are plotted below and listed in the table that
