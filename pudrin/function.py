@@ -57,8 +57,11 @@ HISTORY = 0.2e-9
 # gear damps a 28 GHz tone unless it takes about 80 points a period. Compared at the frequency that
 # their steps carry, trapezoidal steps of 14 points a period read the settled element within 0.1
 # degree of steps of 100 points a period, so the tolerances are loosened to cut the time points
-# of a window by four. XSPICE holds trtol at 1 in these decks in any case.
-OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 klu"
+# of a window by four. XSPICE holds trtol at 1 in these decks in any case. At slow_cold the steps
+# stalled in a quiet gap after a DAC step (timestep too small at the input MIM); 1 Tohm from every
+# node to ground, which loads nothing, lets the run through and reads the settled windows within
+# 0.03 dB and 0.4 degrees of a run at reltol 1e-4.
+OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 rshunt=1e12 klu"
 TOL_DB = 1.0
 TOL_DEG = 3.0
 GRID_PARTS = 4

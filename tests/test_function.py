@@ -2,6 +2,7 @@
 # test_function.py  Runs, tone windows and figures of the function bench
 # ============================================================================
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -54,6 +55,15 @@ def test_runs_read_every_state_once():
         function.check_runs([(0, 16)], [(4, 20, 12), (8, 24, 28)])
     with pytest.raises(function.SimulationError):
         function.check_runs([(0, 16), (16, 0)], [(4, 20), (12,), (8, 24, 28)])
+
+
+def test_deck_gates_every_window_and_stops_after_the_last():
+    plan = function.step_plan((4, 20, 12), TABLE)
+    deck = function.transient_deck(SimpleNamespace(vdd=1.2), plan, "step0", "x.vvp")
+    gate = re.search(r"vgate gate 0 pwl\((.*)\)", deck)[1].split()
+    assert len(gate) == 2 * (1 + 4 * 3 * len(function.SWITCH_SERIES))
+    assert re.search(rf"\.tran \S+ {plan[4]:.12g} 0 5n", deck)
+    assert f".options {function.OPTIONS}" in deck
 
 
 def test_overlapping_windows_fail():
