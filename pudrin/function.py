@@ -27,14 +27,14 @@ WAKE_RUNS = [(0, 16), (16, 0)]
 STEP_RUNS = [(4, 20, 12), (8, 24, 28)]
 ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
-# Tone windows every 10 ns, up to 200 ns after enable and up to 80 ns after a step. Every step
-# had settled within 60 ns at the three corners, and at slow_cold moved by at most 0.5 degrees and
-# 0.05 dB from 70 to 200 ns, while each window costs a run about 15 s. A wake-up or step that is
-# not within tolerance at its last window fails the bench.
+# Tone windows every 10 ns up to 200 ns after enable. After a step they come every 10 ns up to
+# 60 ns and every 20 ns on to 120 ns: on its final-test trim the slow_cold part's step from state 8
+# to 24 (C1 from code 10 to 63) came within 3 degrees only at 80 ns, while each window costs a run
+# about 15 s. A wake-up or step that is not within tolerance at its last window fails the bench.
 WAKE_SERIES = np.arange(10, 201, 10) * 1e-9
-SWITCH_SERIES = np.arange(10, 81, 10) * 1e-9
+SWITCH_SERIES = np.array([10, 20, 30, 40, 50, 60, 80, 100, 120]) * 1e-9
 WAKE_DWELL = 200e-9
-STEP_DWELL = 90e-9
+STEP_DWELL = 130e-9
 # a run stops just after its last read, without the ring-down
 STOP_AFTER = 10e-12
 PROCESSES = 4

@@ -35,14 +35,14 @@ def test_step_run_is_enabled_before_the_scan_and_reads_after_every_update():
     assert [(kind, state) for kind, state, _, _ in series] == [("switch", 4), ("switch", 20), ("switch", 12)]
     for k, (_, _, strobe, starts) in enumerate(series):
         assert strobe == events[f"update{k}"]
-        assert np.allclose(starts - strobe, np.arange(10, 81, 10) * 1e-9)
+        assert np.allclose(starts - strobe, [t * 1e-9 for t in (10, 20, 30, 40, 50, 60, 80, 100, 120)])
     for (_, _, _, starts), following in zip(series, series[1:]):
         assert starts[-1] + function.WINDOW <= following[2]
     assert stop == pytest.approx(series[-1][3][-1] + function.WINDOW + function.STOP_AFTER)
 
 
 def test_windows_that_run_into_the_next_update_fail(monkeypatch):
-    monkeypatch.setattr(function, "SWITCH_SERIES", np.arange(10, 91, 10) * 1e-9)
+    monkeypatch.setattr(function, "SWITCH_SERIES", np.append(function.SWITCH_SERIES, function.STEP_DWELL))
     with pytest.raises(function.SimulationError, match="next update"):
         function.step_plan((4, 20), TABLE)
 
