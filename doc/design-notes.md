@@ -544,3 +544,29 @@ vmid, extracted core):
 Every hold row is met. The cost is stage 1's current, which now follows the super-PTAT core:
 3.52 mA at tt and 6.02 mA at fast_hot (4.52 mA before), 1.79 mA at slow_cold (1.80 before),
 from the `startup` bench; the enabled supply current is 10.15 mA at tt (`idd`).
+
+**A faster core was tried and dropped.** At 25 uA a branch the core settles slowly after enable,
+and the varactor taps took about 250 ns to come within 2 mV (design decks of the DACs, vmid and
+bias at tt). A core of 50 uA a branch (commit 39303ae) settled sooner, but the element bench's
+operating point then failed to converge at slow_cold for some code pairs, so the core went back to
+25 uA (commit ee8558f). With the 25 uA core the element is within 1 dB and 3 degrees of its final
+value 130 ns after enable at slow_cold and 170 ns at fast_hot (`function` bench on commit
+c0c0c9d, against the 200 ns row), where it was 80 and 70 ns with the old bias.
+
+**The function bench stopped on a too-small time step at slow_cold.** Its first step run at
+slow_cold aborted at 937 ns, in a quiet gap after a DAC step, with "timestep too small" at the
+input MIM. The decks run trapezoidal steps at loose tolerances to keep each tone window short.
+Tighter reltol (1e-4) passed, as did 1 Tohm from every node to ground (`rshunt`), which loads
+nothing and ran faster; the settled windows of the two agree within 0.03 dB and 0.4 degrees
+(scratch copies of the step deck). A trapezoid damped with xmu 0.49 also passed but read 0.8 dB
+low on every settled window, because the damping adds a loss that the small-signal reference does
+not carry, so it was not used. The bench now runs with rshunt.
+
+**One step at slow_cold settled at the last window.** On its own final-test trim the slow_cold
+part's step from state 8 (10, 55) to state 24 (63, 62) came within 3 degrees of its final value
+only at 80 ns, the last window after a step (`function` on commit c0c0c9d, 2.1 degrees and
+-0.42 dB there). The windows after a step now run every 10 ns to 60 ns and every 20 ns to 120 ns,
+so a step slower than the old series still reads a settling time rather than failing at the
+edge. With them the same step reads 80 ns, 0.8 degrees at 100 ns and 0.4 at 120 ns, and every
+other step at slow_cold and tt settles within 60 ns (`function` at slow_cold and tt on the
+circuits and bench of commit 970ac7e).
