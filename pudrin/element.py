@@ -463,12 +463,7 @@ def run(session, report=print, step=progress):
 
 def main(argv=None):
     args = kit.bench_parser("Trim the element and report its 32 states").parse_args(argv)
-    try:
-        run(kit.bench_session(args))
-    except (SimulationError, trim.GridError, measure.MeasureError) as failure:
-        print(f"element failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return kit.run_bench("element", run, args)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import element, finaltest, measure, scan, trim
-from .ngspice import PARENTS, ROOT, Session, SimulationError, read_rows
+from .ngspice import ROOT, Session, SimulationError, read_rows
 
 FREQ = element.FREQ
 STATES = [0, 4, 8, 12, 16, 20, 24, 28]

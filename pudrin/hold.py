@@ -6,8 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import element, finaltest, kit, measure, trim
-from .ngspice import SimulationError
+from . import element, finaltest, kit, measure
 
 PUSH_V = 0.010
 PUSHED = "pushed"
@@ -98,12 +97,7 @@ def run(session, report=print, step=progress, grid_parts=GRID_PARTS, together=Tr
 
 def main(argv=None):
     args = kit.bench_parser("Trim the element at final test and hold it at the corner").parse_args(argv)
-    try:
-        run(kit.bench_session(args))
-    except (SimulationError, trim.GridError, measure.MeasureError) as failure:
-        print(f"hold failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return kit.run_bench("hold", run, args)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,12 @@
 # ============================================================================
 import argparse
 import os
+import sys
 import tomllib
 from pathlib import Path
 
-from .ngspice import LEAVES, ROOT, Session
+from . import measure, trim
+from .ngspice import LEAVES, ROOT, Session, SimulationError
 
 LIMITS = ROOT / "signoff" / "pudrin.limits.toml"
 CONFIG = ROOT / "signoff" / "pudrin.toml"
@@ -106,3 +108,14 @@ def bench_session(args, leaves=LEAVES):
     if args.local:
         return local_session(args.local, args.corner, leaves=leaves)
     return Session.from_signoff()
+
+
+def run_bench(name, run, args, leaves=LEAVES, **settings):
+    """Exit status of a command bench: 1 with the failure on stderr when its session, a simulation
+    or a read fails."""
+    try:
+        run(bench_session(args, leaves), **settings)
+    except (SimulationError, trim.GridError, measure.MeasureError) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        return 1
+    return 0

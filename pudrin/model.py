@@ -390,7 +390,7 @@ def block_runs(session, report=print):
 
 def write_card(path, params, name="pudrin_card"):
     """The model card of one corner, all parameters in SI units."""
-    lines = [f"* Model card of the Pudrin element, written by pudrin.model from the block runs",
+    lines = ["* Model card of the Pudrin element, written by pudrin.model from the block runs",
              f".model {name} pudrin"]
     lines += [f"+ {key}={float(value):.9g}" for key, value in sorted(params.items())]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import element, finaltest, kit, measure, trim
-from .ngspice import SimulationError, read_rows
+from . import element, finaltest, kit, measure
+from .ngspice import read_rows
 
 FREQ = 28e9
 # ngspice processes of one run at most, in the grid, the gains and the sweeps alike
@@ -306,12 +306,7 @@ def main(argv=None):
         parser.error("the dwell scale must be at least 1")
     if not 1 <= args.jobs <= JOBS:
         parser.error(f"the jobs must be 1 to {JOBS}")
-    try:
-        run(kit.bench_session(args), dwell_scale=args.dwell_scale, jobs=args.jobs)
-    except (SimulationError, measure.MeasureError, trim.GridError) as failure:
-        print(f"p1db failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return kit.run_bench("p1db", run, args, dwell_scale=args.dwell_scale, jobs=args.jobs)
 
 
 if __name__ == "__main__":

@@ -110,12 +110,7 @@ def run(session, report=print):
 
 def main(argv=None):
     args = kit.bench_parser("Trim the RTPS alone and report its 32 states").parse_args(argv)
-    try:
-        run(kit.bench_session(args, leaves=["pi_core"]))
-    except (SimulationError, trim.GridError, measure.MeasureError) as failure:
-        print(f"rtps failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return kit.run_bench("rtps", run, args, leaves=["pi_core"])
 
 
 if __name__ == "__main__":
