@@ -3,8 +3,8 @@
 * ============================================================================
 
 * Output i1 follows the beta-multiplier core, so stage 1 keeps a constant gm.
-* Output i2 copies the loop current (VBE + I_core * Rre) / Rrc. Its VBE term
-* cancels the PTAT slope of the core, which holds stage 2 at 4 to 5 mA.
+* Output i2 copies the loop current (VBE + I_core * Rre) / Rrc, less a copy of
+* the core current, which holds stage 2 near 5 mA at every corner.
 * Fingers are kept to 5 um or less, because wider single fingers of the lv
 * models return wrong drain currents.
 
@@ -55,7 +55,14 @@ xmpo   po   po   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 
 * outputs
 xmpo1  i1   pg   vdd  vdd  sg13_lv_pmos w=280u l=1u ng=56 as=52.36p ad=47.6p ps=328.7u pd=299u           $ 35 x core for 0.74 mA into Qr1
-xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=106u l=0.5u ng=22 as=19.66p ad=18.02p ps=123.8u pd=113.5u       $ 53 x copy for 0.56 mA into Qr2
+xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.56u pd=170.88u       $ 79 x copy, 0.83 mA at tt before the sink
+
+* stage 2 current held flat
+* The sink takes a PTAT share out of i2, so Ic2 is 5.2 mA at slow_cold (4.1 mA before),
+* where stage 2 limited OP1dB, and no more than before at fast_hot, where peak Vce is set.
+xmpk   nk   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u              $ core copy
+xmnk   nk   nk   vss  vss  sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u             $ sink reference
+xmnks  i2   nk   vss  vss  sg13_lv_nmos w=60u l=0.5u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u          $ 6 x sink, 0.21 mA out of i2 at tt
 
 * varactor tuning currents
 * Each string takes 70 % core copy (super-PTAT once cascoded) and 30 % VBE/R copy (slightly
