@@ -61,8 +61,8 @@ xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps
 * The sink takes a PTAT share out of i2, so Ic2 is 5.2 mA at slow_cold (4.1 mA before),
 * where stage 2 limited OP1dB, and no more than before at fast_hot, where peak Vce is set.
 xmpk   nk   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u              $ core copy
-xmnk   nk   nk   vss  vss  sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u             $ sink reference
-xmnks  i2   nk   vss  vss  sg13_lv_nmos w=60u l=0.5u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u          $ 6 x sink, 0.21 mA out of i2 at tt
+xmnk   nk   nk   vss  vss  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ sink reference
+xmnks  i2   nk   vss  vss  sg13_lv_nmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u           $ 6 x sink, 0.21 mA out of i2 at tt
 
 * varactor tuning currents
 * Each string takes 70 % core copy (super-PTAT once cascoded) and 30 % VBE/R copy (slightly
