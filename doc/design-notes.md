@@ -544,3 +544,65 @@ vmid, extracted core):
 Every hold row is met. The cost is stage 1's current, which now follows the super-PTAT core:
 3.52 mA at tt and 6.02 mA at fast_hot (4.52 mA before), 1.79 mA at slow_cold (1.80 before),
 from the `startup` bench; the enabled supply current is 10.15 mA at tt (`idd`).
+
+**Output compression at slow_cold on the final-test trim.** With the `p1db` bench judging the
+states of the final-test trim, slow_cold read -4.07 dBm in the state (10, 55), -4.00 dBm in
+(1, 69) and +0.15 dBm in (62, 64), against -3 dBm, and fast_hot read +1.81 dBm with Q2 peaking
+at 1.887 V (`signoff sim ... p1db` on commit 146c52c, extracted core with dac7, bias and vmid on
+their schematics). Design decks of the same commit split the tone along the path. A 0 V source at
+the driver's input read its impedance, 61 + j10.5 ohm, and a second set replaced the driver by
+that impedance to read the loads alone. The table gives the compression of each part at -11 dBm
+in, the compression point of (10, 55), in dB.
+
+| Part of the path | (10, 55) | (1, 69) | (62, 64) |
+|---|---|---|---|
+| Loads alone, rfin to the driver's input | 0.42 | 0.32 | 0.00 |
+| rfin to the driver's input, driver in place | 0.66 | 0.48 | 0.06 |
+| Driver, its input to rfout | 0.38 | 0.22 | 0.29 |
+| Stage 2, c1 to c2 | 0.27 | 0.10 | 0.23 |
+
+The loads compress first. The driver's input impedance falls 0.36 dB under drive and adds about
+0.2 dB at its input, and the driver itself adds 0.2 to 0.4 dB, most of it in stage 2, whose
+4.13 mA at slow_cold is close to the peak current that its load line asks at -4 dBm out. The
+loads' share is largest where C2 sits low on its C(V), whose transition is narrowest at -40 C.
+In the state (18, 72) the path to the driver's input alone loses 1.1 dB at -13 dBm in, and the
+element reads -8.7 dBm out, so no change of the driver can bring such a state to -3 dBm.
+
+Attempt 1 took i1 from 30 % core copy and 70 % VBE/R copy, so Ic1 became 2.72 mA at slow_cold
+(1.79 before), 3.51 mA at tt and 4.59 mA at fast_hot (6.02 before), and scaled i2 by 1.2, for
+4.92 mA of Ic2 at slow_cold. The design decks read -2.80, -2.62 and +1.38 dBm in the three states
+above. The bench gave -7.77 dBm (a scratch copy of commit 146c52c). The larger Ic1 moved the
+driver's input impedance to 69 - j0.6 ohm, the trim at 27 C picked other pairs, and (18, 72)
+became the state of least gain. In that state the tone also read 0.54 dB under the state's S21.
+
+Attempt 2 left i1 alone and held Ic2 flat. i2 takes a larger VBE/R copy, and a sink mirrored
+from the core takes a PTAT share out of it, so Ic2 is 5.21, 5.14 and 4.90 mA at slow_cold, tt
+and fast_hot, against 4.13, 4.55 and 5.04 mA before. The bench read -2.49 dBm (a scratch copy of
+commit 146c52c). On commit f133039, whose sink reference carried the junction areas of its own
+10 um width, the operating point of the tone deck failed at slow_cold in the state (3, 58).
+
+Attempt 3 gave the sink reference the core copy's 8 um and the sink 4 um fingers, which keeps
+the ratio of 6 and the currents within 2 % (Ic2 5.23, 5.19 and 4.98 mA at slow_cold, tt and
+fast_hot), and every deck converged. Its figures are given below, all from `signoff sim` on
+commit d491eb0 at one corner, extracted core with dac7, bias and vmid on their schematics. The
+figures before come from commit 146c52c for `p1db`, from commit ec28115 for `hold` (above), and
+from the clean-clone run of 4d58c86 for the others.
+
+| Figure | Corner | Before | Commit d491eb0 |
+|---|---|---|---|
+| OP1dB, worst judged state | slow_cold | -4.07 dBm | -2.46 dBm |
+| OP1dB, worst judged state | fast_hot | 1.81 dBm | 1.75 dBm |
+| Peak Vce of Q2 at P1dB | fast_hot | 1.887 V | 1.889 V |
+| Hold rms phase, spread, S21 min, pushing | slow_cold | 0.93 deg, 0.77 dB, 6.47 dB, 0.34 deg | 0.76 deg, 0.90 dB, 6.60 dB, 0.37 deg |
+| Hold rms phase, spread, S21 min, pushing | fast_hot | 1.74 deg, 0.88 dB, 13.70 dB, 0.28 deg | 1.72 deg, 0.88 dB, 13.67 dB, 0.31 deg |
+| Least mu | slow_cold | 1.057 | 1.057 |
+| Ic1, Ic2 after a supply ramp | slow_cold | 1.80, 4.13 mA | 1.79, 5.23 mA |
+| Enabled supply current | tt | 10.23 mA | 11.10 mA |
+
+At tt the `element` bench read 0.47 degrees rms, 0.74 dB of spread, S21 of at least 10.44 dB
+and S11 of at most -14.84 dB on the same commit. The judged states at slow_cold were (44, 35),
+(3, 58) and (60, 60), at +5.51, -2.46 and +4.16 dBm. The trim picked other pairs than on commit 146c52c once more, so the row is met only
+while the trim leaves out pairs such as (18, 72), whose loads compress first, and the trim has no
+rule that does so. In (44, 35) the loads expand, and Q2 peaks at 1.934 V at slow_cold. Without
+the start-up kick the core rests at zero and takes the sink and Ic2 with it, so
+`startup_stage1` still catches that fault.
