@@ -15,6 +15,6 @@ xqr1   r1   r1   vss  vss  npn13G2 Nx=1      $ 1/4 of Q1, 0.74 mA reference
 
 * stage 2
 xq2    c2   b2   vss  vss  npn13G2 Nx=8      $ 4.5 mA, class AB headroom under drive
-xqr2   r2   r2   vss  vss  npn13G2 Nx=1      $ 1/8 of Q2, 0.56 mA reference
+xqr2   r2   r2   vss  vss  npn13G2 Nx=1      $ 1/8 of Q2, 0.63 mA reference
 
 .ends drv_core
