@@ -627,8 +627,8 @@ from the clean-clone run of 4d58c86 for the others.
 
 At tt the `element` bench read 0.47 degrees rms, 0.74 dB of spread, S21 of at least 10.44 dB
 and S11 of at most -14.84 dB on the same commit. The judged states at slow_cold were (44, 35),
-(3, 58) and (60, 60), at +5.51, -2.46 and +4.16 dBm. The trim picked other pairs than on commit 146c52c once more, so the row is met only
-while the trim leaves out pairs such as (18, 72), whose loads compress first, and the trim has no
-rule that does so. In (44, 35) the loads expand, and Q2 peaks at 1.934 V at slow_cold. Without
-the start-up kick the core rests at zero and takes the sink and Ic2 with it, so
-`startup_stage1` still catches that fault.
+(3, 58) and (60, 60), at +5.51, -2.46 and +4.16 dBm. The trim picked other pairs than on
+commit 146c52c once more, so the row is met only while the trim leaves out pairs such as
+(18, 72), whose loads compress first, and the trim has no rule that does so. In (44, 35) the
+loads expand, and Q2 peaks at 1.934 V at slow_cold. Without the start-up kick the core rests at
+zero and takes the sink and Ic2 with it, so `startup_stage1` still catches that fault.
