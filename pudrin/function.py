@@ -27,12 +27,13 @@ WAKE_RUNS = [(0, 16), (16, 0)]
 STEP_RUNS = [(4, 20, 12), (8, 24, 28)]
 ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
-# Tone windows every 10 ns up to 200 ns after enable. After a step they come every 10 ns up to
-# 60 ns and every 20 ns on to 120 ns: on its final-test trim the slow_cold part's step from state 8
-# to 24 (C1 from code 10 to 63) came within 3 degrees only at 80 ns, while each window costs a run
-# about 15 s. A wake-up or step that is not within tolerance at its last window fails the bench.
-WAKE_SERIES = np.arange(10, 201, 10) * 1e-9
-SWITCH_SERIES = np.array([10, 20, 30, 40, 50, 60, 80, 100, 120]) * 1e-9
+# Tone windows every 10 ns from 50 to 200 ns after enable, where the element wakes (110 to 170 ns
+# with the tracking bias), and two before. After a step they come every 10 ns up to 60 ns, then at
+# 80 and 120 ns: on its final-test trim the slow_cold part's step from state 8 to 24 (C1 from
+# code 10 to 63) came within 3 degrees only at 80 ns. Each window costs a run about 10 s. A
+# wake-up or step that is not within tolerance at its last window fails the bench.
+WAKE_SERIES = np.concatenate([[10, 30], np.arange(50, 201, 10)]) * 1e-9
+SWITCH_SERIES = np.array([10, 20, 30, 40, 50, 60, 80, 120]) * 1e-9
 WAKE_DWELL = 200e-9
 STEP_DWELL = 130e-9
 # a run stops just after its last read, without the ring-down

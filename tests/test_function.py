@@ -25,7 +25,7 @@ def test_wake_run_reads_every_10_ns_up_to_200_ns_after_enable():
     # changed twice while disabled, enabled 100 ns after the second change
     assert events["update0"] < events["update1"] < enable
     assert enable == pytest.approx(events["update1"] + 100e-9)
-    assert np.allclose(starts - enable, np.arange(10, 201, 10) * 1e-9)
+    assert np.allclose(starts - enable, [t * 1e-9 for t in (10, 30, *range(50, 201, 10))])
     assert stop == pytest.approx(starts[-1] + function.WINDOW + function.STOP_AFTER)
 
 
@@ -35,7 +35,7 @@ def test_step_run_is_enabled_before_the_scan_and_reads_after_every_update():
     assert [(kind, state) for kind, state, _, _ in series] == [("switch", 4), ("switch", 20), ("switch", 12)]
     for k, (_, _, strobe, starts) in enumerate(series):
         assert strobe == events[f"update{k}"]
-        assert np.allclose(starts - strobe, [t * 1e-9 for t in (10, 20, 30, 40, 50, 60, 80, 100, 120)])
+        assert np.allclose(starts - strobe, [t * 1e-9 for t in (10, 20, 30, 40, 50, 60, 80, 120)])
     for (_, _, _, starts), following in zip(series, series[1:]):
         assert starts[-1] + function.WINDOW <= following[2]
     assert stop == pytest.approx(series[-1][3][-1] + function.WINDOW + function.STOP_AFTER)
@@ -168,7 +168,11 @@ def test_small_signal_refuses_garbled_sweeps_and_frequencies_outside():
 # Figures
 # ---------------------------------------------------------------------------
 
-def settling(tau, times=function.WAKE_SERIES):
+# a series read every 10 ns, for the settling reads
+TIMES = np.arange(10, 201, 10) * 1e-9
+
+
+def settling(tau, times=TIMES):
     """Ratios to final of a series whose phase error of -60 degrees decays with tau."""
     return np.exp(-1j * np.radians(60) * np.exp(-times / tau))
 
@@ -183,7 +187,7 @@ def test_compare_limits_in_both_directions():
 
 def test_settling_time_of_a_known_decay():
     # -60 exp(-t/tau) degrees falls within 3 where t > tau ln 20: 30, 60, 20 and 50 ns
-    times = function.WAKE_SERIES
+    times = TIMES
     series = [(state, times, settling(tau)) for state, tau in ((0, 10e-9), (16, 20e-9), (4, 6.5e-9), (8, 16e-9))]
     assert function.settling_times(series) == pytest.approx([30e-9, 60e-9, 20e-9, 50e-9])
 
@@ -191,18 +195,18 @@ def test_settling_time_of_a_known_decay():
 def test_a_late_excursion_moves_the_settling_time():
     ratios = settling(10e-9)
     ratios[12] *= 10 ** (1.2 / 20)
-    assert function.settling_times([(0, function.WAKE_SERIES, ratios)]) == pytest.approx([140e-9])
+    assert function.settling_times([(0, TIMES, ratios)]) == pytest.approx([140e-9])
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_series_in_either_order(order):
-    times = function.WAKE_SERIES
+    times = TIMES
     series = [(0, times, settling(10e-9)), (16, times, settling(20e-9))][::order]
     assert function.worst("wake-up", series, function.settling_times(series)) == pytest.approx(60)
 
 
 def test_a_series_that_never_settles_fails():
-    times = function.WAKE_SERIES
+    times = TIMES
     series = [(0, times, settling(10e-9)), (4, times, settling(300e-9))]
     settled = function.settling_times(series)
     assert settled[0] == pytest.approx(30e-9) and settled[1] is None
