@@ -14,7 +14,8 @@ import sys
 from .ngspice import ROOT
 
 CONFIGS = ["pi_core", "drv_core", "pudrin"]
-LIMIT_MINUTES = 15
+# a run may take 10 minutes in CI; the sign-off tool times a bench out at 15
+LIMIT_MINUTES = 10
 START_FILES = ("cells.spice", "command.log.cmd")
 
 
@@ -45,7 +46,7 @@ def main(argv=None):
              "| Configuration | Bench | Corner or sample | Minutes |", "|---|---|---|---|"]
     lines += [f"| {config} | {bench} | {corner} | {minutes:.1f} |" for (config, bench, corner), minutes in times.items()]
     worst = max(times.values())
-    lines += ["", f"The longest run took {worst:.1f} minutes against the {LIMIT_MINUTES} minutes allowed to one run, "
+    lines += ["", f"The longest run took {worst:.1f} minutes against the {LIMIT_MINUTES} minutes that one run may take in CI, "
               f"and all runs together took {sum(times.values()):.0f} minutes of wall time on their own cores."]
     (ROOT / "doc" / "run-times.md").write_text("\n".join(lines) + "\n")
     return 0 if worst <= LIMIT_MINUTES else 1
