@@ -29,8 +29,8 @@ ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
 # Tone windows every 10 ns from 50 to 200 ns after enable, where the element wakes (110 to 170 ns
 # with the tracking bias), and two before. After a step they come every 10 ns up to 60 ns, then at
-# 80 and 120 ns: on its final-test trim the slow_cold part's step from state 8 to 24 (C1 from
-# code 10 to 63) came within 3 degrees only at 80 ns. Each window costs a run about 10 s. A
+# 80 and 120 ns: on its final-test trim the slow_cold part's step from state 8 to 24 (C1 up by
+# about 50 codes) came within 3 degrees only at 80 ns. Each window costs a run about 10 s. A
 # wake-up or step that is not within tolerance at its last window fails the bench.
 WAKE_SERIES = np.concatenate([[10, 30], np.arange(50, 201, 10)]) * 1e-9
 SWITCH_SERIES = np.array([10, 20, 30, 40, 50, 60, 80, 120]) * 1e-9

@@ -34,43 +34,49 @@ and the datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit 4d58c86 of 2026-12-21 (8 cores, 25 minutes in all, the
+clean-clone run of `.ci/run` on commit a418dc6 of 2026-12-21 (8 cores, 19 minutes in all, the
 three configurations one after the other). Every figure of the element comes from the extracted
 core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
 those three leaves are not drawn; the last column says which view each figure comes from. The
-verdict of that run was SIGNOFF PASS, and `signoff/pending` holds one item of the plan, the peak
-collector swing at P1dB. The datasheet, `doc/datasheet.md`, gives every figure with its
-conditions.
+verdict of that run was SIGNOFF FAIL on one row, the output compression point at tt, which three
+recorded attempts left short and which `signoff/pending` now holds, so the same run ends in
+SIGNOFF OPEN (section 14 of the datasheet). The datasheet, `doc/datasheet.md`, gives every
+figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.98244 | deg | slow_cold | 0.48596 | 0.98244 | met on the schematic | extracted |
-| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.53574 | deg | tt sample 2 | 0.44048 | 0.53574 | met on the schematic | extracted |
-| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.73911 | dB | tt | 0.68603 | 0.73911 | met on the schematic | extracted |
-| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74097 | dB | tt sample 3 | 0.7234 | 0.74097 | met on the schematic | extracted |
-| S21 in every state, extracted core | at least 3 | 4.1011 | dB | slow_cold | 4.1011 | 14.532 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -2.5242 | dBm | slow_cold | -2.5242 | 1.1605 | met on the schematic | extracted |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 | 90 | ns | slow_cold | 70 | 90 | met on the schematic | extracted |
-| Enabled supply current | at most 15 | 10.231 | mA | tt | 10.231 | 10.231 | met on the schematic | extracted |
-| Power-down supply current | at most 10 | 2.5647 | uA | fast_hot | 2.5647 | 2.5647 | met on the schematic | extracted |
-| Wake-up within 50 ns | at most 50 | 90 | ns | slow_cold | 70 | 90 | missed on the schematic (stretch) | extracted |
-| S11 in every state after extraction | at most -10 | -14.392 | dB | slow_cold | -15.037 | -14.392 | met on the schematic (stretch) | extracted |
-| RMS phase error with the nominal table, before trim | no limit | 0.4692 | deg | tt | 0.4692 | 90.08 | measured on the schematic (stretch) | extracted |
-| Gain spread with the nominal table, before trim | no limit | 0.7413 | dB | tt | 0.7413 | 4.7171 | measured on the schematic (stretch) | extracted |
+| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.51737 | deg | slow_cold | 0.47017 | 0.51737 | met on the schematic | extracted |
+| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.54461 | deg | tt sample 2 | 0.44998 | 0.54461 | met on the schematic | extracted |
+| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74014 | dB | slow_cold | 0.73063 | 0.74014 | met on the schematic | extracted |
+| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.73556 | dB | tt sample 2 | 0.71716 | 0.73556 | met on the schematic | extracted |
+| S21 in every state, extracted core | at least 3 | 6.8922 | dB | slow_cold | 6.8922 | 14.052 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -4.1252 | dBm | tt | -4.1252 | 1.7507 | missed on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 | 170 | ns | fast_hot | 110 | 170 | met on the schematic | extracted |
+| Enabled supply current | at most 15 | 11.103 | mA | tt | 11.103 | 11.103 | met on the schematic | extracted |
+| Power-down supply current | at most 10 | 1.0927 | uA | fast_hot | 1.0927 | 1.0927 | met on the schematic | extracted |
+| Wake-up within 50 ns | at most 50 | 170 | ns | fast_hot | 110 | 170 | missed on the schematic (stretch) | extracted |
+| S11 in every state after extraction | at most -10 | -14.1 | dB | slow_cold | -15.205 | -14.1 | met on the schematic (stretch) | extracted |
+| RMS phase error with the nominal table, before trim | no limit | 0.47172 | deg | tt | 0.47172 | 7.2887 | measured on the schematic (stretch) | extracted |
+| Gain spread with the nominal table, before trim | no limit | 0.73645 | dB | tt | 0.73645 | 1.5928 | measured on the schematic (stretch) | extracted |
 | Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
-| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 67.039 | deg | fast_hot | 67.039 | 87.8 | met on the schematic | extracted |
-| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.8 | mA | slow_cold | 1.8 | 4.517 | met on the schematic | extracted |
-| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.1264 | mA | slow_cold | 4.1264 | 4.9036 | met on the schematic | extracted |
-| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 | 0.070915 | dB | tt | 0.070915 | 0.070915 | met on the schematic | model against extracted |
-| Model against extracted transistors, largest phase difference over 32 states | at most 2 | 0.78296 | deg | tt | 0.78296 | 0.78296 | met on the schematic | model against extracted |
+| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 60.844 | deg | fast_hot | 60.844 | 87.876 | met on the schematic | extracted |
+| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.7917 | mA | slow_cold | 1.7917 | 6.0183 | met on the schematic | extracted |
+| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.9771 | mA | fast_hot | 4.9771 | 5.2325 | met on the schematic | extracted |
+| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 | 0.079728 | dB | tt | 0.079728 | 0.079728 | met on the schematic | model against extracted |
+| Model against extracted transistors, largest phase difference over 32 states | at most 2 | 0.74659 | deg | tt | 0.74659 | 0.74659 | met on the schematic | model against extracted |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 3.7432 | ns | tt | 3.7432 | 3.7432 | met | routed logic |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.0683 | ns | tt | 0.0683 | 0.0683 | met | routed logic |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
+| RMS phase error over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 3 | 1.7245 | deg | fast_hot | 0.76424 | 1.7245 | met on the schematic | extracted |
+| Gain spread over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 1 | 0.90127 | dB | slow_cold | 0.87895 | 0.90127 | met on the schematic | extracted |
+| S21 in every state, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at least 3 | 6.5976 | dB | slow_cold | 6.5976 | 13.667 | met on the schematic | extracted |
+| Largest phase change of a state for 10 mV more supply, trimmed at 27 C and 1.2 V | at most 0.5 | 0.36767 | deg | slow_cold | 0.31339 | 0.36767 | met on the schematic | extracted |
+| Update strobe to output within 1 dB and 3 degrees of the new state, worst step | at most 200 | 80 | ns | slow_cold | 60 | 80 | met on the schematic | extracted |
 
 The two drawn leaves are judged alone in the same run, on their extracted netlists, and both
 ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault caught by LVS).
@@ -78,18 +84,20 @@ ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
 | `pi_core` | RMS phase error of the RTPS alone after its own trim | at most 3 deg | 1.03 deg | slow_cold |
-| `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -1.58 dBm | slow_cold |
+| `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -0.06 dBm | slow_cold |
 
 The four planted faults were all caught in that run: the layout fault by LVS, the bias without
 its start-up by `startup_stage1`, the crossed DAC bits at the top level by the model's phase
 agreement (`model_phase`), and a read addressed by the phase word by the logic testbench.
 
-The nominal table is the trim of the typical element on the extracted core of commit 3f71254,
-before the last retune of the driver's interstage, so the figures before trim read close to the
-trimmed ones at tt (0.47 degrees rms) and show what the trim buys elsewhere: 90 degrees rms and
-4.7 dB of spread at the worst corner. The drawn core, the model and the design runs behind each
-change are in `doc/design-notes.md`. The crossings of the specification's ranges in
-`doc/crossings.md` were run on the schematic of commit cdd0a0e, before the core was drawn.
+Every part is trimmed at final test, 27 C and 1.2 V, with its own process. The element rows trim
+each corner at the corner itself, and the four rows that follow the routing rows apply the
+final-test trim at the corner's own temperature and supply. The nominal table is the trim of the
+typical element on the circuits of commit 179976f, so the figures before trim read close to the
+trimmed ones at tt (0.47 degrees rms) and show what a trim of each part's own process buys:
+7.3 degrees rms and 1.6 dB of spread at the worst corner. The drawn core, the model and the
+design runs behind each change are in `doc/design-notes.md`, and the crossings of the
+specification's ranges are in `doc/crossings.md`.
 
 ## Layout
 

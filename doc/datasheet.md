@@ -16,7 +16,7 @@ code follows the varactor and ignores vdd. A table of 32 code pairs, loaded by s
 Every part is trimmed once, at final test (27 C, 1.2 V). The trim picks, for each state, the code
 pair that puts the state on its 11.25 degree step at one common gain, so the gain holds within
 1 dB across the states, and that table holds the rows from -40 to 85 C and from 1.14 to 1.26 V.
-The element runs from 1.2 V plus or minus 5 % and draws about 10 mA when enabled.
+The element runs from 1.2 V plus or minus 5 % and draws about 11 mA when enabled.
 
 ```
  phase[4:0], update ─┐
@@ -94,34 +94,40 @@ samples with fixed seeds at typical. The corners are listed below.
 
 ## 5 Electrical characteristics
 
-The figures below come from the clean-clone run of `.ci/run` on commit 4d58c86 of 2026-12-21,
-which ended in SIGNOFF PASS. The sections that follow quote the run of cf40a29 where their plots
-come from it, with the same circuits and the same row figures within 0.002 dB. Every
-figure of the element was simulated with the drawn core extracted (`pi_core` on its merged
-extraction, `drv_core` as Magic extracts it) and with the DACs, vmid and the bias on their
-schematics. The column "Worst" gives the worst corner or sample, and the limits are the
-specification's.
+The figures below come from the clean-clone run of `.ci/run` on commit a418dc6 of 2026-12-21,
+which ended in SIGNOFF FAIL on one row, the output compression point, now listed in
+`signoff/pending` (section 14). Every figure of the element was simulated with the drawn core
+extracted (`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and with the
+DACs, vmid and the bias on their schematics. Each corner's part is trimmed at its own process at
+27 C and 1.2 V. The element rows are trimmed at the corner itself, while the rows marked "one
+trim" apply the final-test trim at the corner's own temperature and supply (section 6.1). The
+column "Worst" gives the worst corner or sample, and the limits are the specification's.
 
 | Parameter | Limit | Worst | Where | Least to greatest | View |
 |---|---|---|---|---|---|
-| RMS phase error over 32 states after trim | at most 3 deg | 0.98 deg | slow_cold | 0.49 to 0.98 | extracted |
-| RMS phase error after trim, 4 mismatch samples | at most 3 deg | 0.54 deg | tt sample 2 | 0.44 to 0.54 | extracted |
-| Gain spread over 32 states after trim (half of peak to peak) | within 1 dB | 0.74 dB | tt | 0.69 to 0.74 | extracted |
-| Gain spread after trim, 4 mismatch samples | within 1 dB | 0.74 dB | tt sample 3 | 0.72 to 0.74 | extracted |
-| S21 in every state | at least 3 dB | 4.10 dB | slow_cold | 4.10 to 14.53 | extracted |
-| Output 1 dB compression | at least -3 dBm | -2.52 dBm | slow_cold | -2.52 to 1.16 | extracted |
-| Enable to output within 1 dB and 3 deg | at most 200 ns | 90 ns | slow_cold | 70 to 90 | extracted |
-| Enabled supply current | at most 15 mA | 10.23 mA | tt | | extracted |
-| Power-down supply current | at most 10 uA | 2.56 uA | fast_hot | | extracted |
-| Wake-up (stretch) | at most 50 ns | 90 ns | slow_cold | 70 to 90, missed | extracted |
-| S11 in every state (stretch) | at most -10 dB | -14.39 dB | slow_cold | -15.04 to -14.39 | extracted |
+| RMS phase error over 32 states after trim | at most 3 deg | 0.52 deg | slow_cold | 0.47 to 0.52 | extracted |
+| RMS phase error after trim, 4 mismatch samples | at most 3 deg | 0.54 deg | tt sample 2 | 0.45 to 0.54 | extracted |
+| Gain spread over 32 states after trim (half of peak to peak) | within 1 dB | 0.74 dB | slow_cold | 0.73 to 0.74 | extracted |
+| Gain spread after trim, 4 mismatch samples | within 1 dB | 0.74 dB | tt sample 2 | 0.72 to 0.74 | extracted |
+| S21 in every state | at least 3 dB | 6.89 dB | slow_cold | 6.89 to 14.05 | extracted |
+| RMS phase error, one trim | at most 3 deg | 1.72 deg | fast_hot | 0.76 to 1.72 | extracted |
+| Gain spread, one trim | within 1 dB | 0.90 dB | slow_cold | 0.88 to 0.90 | extracted |
+| S21 in every state, one trim | at least 3 dB | 6.60 dB | slow_cold | 6.60 to 13.67 | extracted |
+| Phase change of a state for 10 mV more supply, one trim | at most 0.5 deg | 0.37 deg | slow_cold | 0.31 to 0.37 | extracted |
+| Output 1 dB compression, three judged states | at least -3 dBm | -4.13 dBm | tt | -4.13 to 1.75, missed | extracted |
+| Enable to output within 1 dB and 3 deg | at most 200 ns | 170 ns | fast_hot | 110 to 170 | extracted |
+| Update to output within 1 dB and 3 deg of the new state | at most 200 ns | 80 ns | slow_cold | 60 to 80 | extracted |
+| Enabled supply current | at most 15 mA | 11.10 mA | tt | | extracted |
+| Power-down supply current | at most 10 uA | 1.09 uA | fast_hot | | extracted |
+| Wake-up (stretch) | at most 50 ns | 170 ns | fast_hot | 110 to 170, missed | extracted |
+| S11 in every state (stretch) | at most -10 dB | -14.10 dB | slow_cold | -15.21 to -14.10 | extracted |
 | Stepped states applied by the whole circuit with its logic | 8 of 8 | 8 | every corner | | extracted |
 | Edwards-Sinsky mu, 0.1 to 100 GHz | at least 1 | 1.057 | slow_cold | 1.057 to 1.068 | extracted |
-| Phase margin of the bias loop | at least 45 deg | 67.0 deg | fast_hot | 67.0 to 87.8 | schematic (bias) |
-| Stage 1 collector current after a supply ramp | at least 1 mA | 1.80 mA | slow_cold | 1.80 to 4.52 | extracted |
-| Stage 2 collector current after a supply ramp | at least 2 mA | 4.13 mA | slow_cold | 4.13 to 4.90 | extracted |
-| Model against transistors, gain, 32 states at 28 GHz | at most 0.5 dB | 0.07 dB | tt | | model against extracted |
-| Model against transistors, phase, 32 states at 28 GHz | at most 2 deg | 0.78 deg | tt | | model against extracted |
+| Phase margin of the bias loop | at least 45 deg | 60.8 deg | fast_hot | 60.8 to 87.9 | schematic (bias) |
+| Stage 1 collector current after a supply ramp | at least 1 mA | 1.79 mA | slow_cold | 1.79 to 6.02 | extracted |
+| Stage 2 collector current after a supply ramp | at least 2 mA | 4.98 mA | fast_hot | 4.98 to 5.23 | extracted |
+| Model against transistors, gain, 32 states at 28 GHz | at most 0.5 dB | 0.08 dB | tt | | model against extracted |
+| Model against transistors, phase, 32 states at 28 GHz | at most 2 deg | 0.75 deg | tt | | model against extracted |
 | Logic testbench failures | 0 | 0 | | | RTL |
 | Output bits unknown after reset | 0 | 0 | | | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 3.74 ns | slow | | routed logic |
@@ -129,9 +135,10 @@ specification's.
 | Routing violations | 0 | 0 | | | routed logic |
 
 Before trim, with the nominal table (the trim of the typical part), the rms phase error is 0.47
-degrees at tt, 75 degrees at slow_cold and 90 degrees at fast_hot, and the spread 0.74, 4.7 and
-4.1 dB, so every part must be trimmed at its own supply and temperature. On the four mismatch
-samples the nominal table gives 0.77 to 2.72 degrees and 0.80 to 0.99 dB.
+degrees at tt, 5.7 degrees at slow_cold and 7.3 degrees at fast_hot, and the spread 0.74, 1.47
+and 1.59 dB. The corners here differ in process as well as in temperature and supply, and the
+varactor bias follows only the latter, so every part is still trimmed at final test. On the four
+mismatch samples the nominal table gives 1.08 to 1.55 degrees and 0.87 to 1.05 dB.
 
 ## 6 Trim
 
@@ -169,12 +176,12 @@ drop, and each DAC string hangs from vss on a current from the bias, so the Vgs 
 widens with its transition, about 0.85 times at -40 C and 1.15 times at 85 C, and moves little
 with vdd. The `hold` bench trims each corner's process at 27 C and 1.2 V, applies the table at the
 corner's own temperature and supply, and again with vdd 10 mV higher. Its figures are given below
-(`signoff sim` on commit ec28115, extracted core with dac7, bias and vmid on their schematics).
+(clean-clone run of commit a418dc6, extracted core with dac7, bias and vmid on their schematics).
 
 | Corner | RMS phase error | Gain spread | S21 min | Supply pushing |
 |---|---|---|---|---|
-| slow_cold (trimmed at ss, 27 C, 1.2 V) | 0.93 deg | 0.77 dB | 6.47 dB | 0.34 deg / 10 mV |
-| fast_hot (trimmed at ff, 27 C, 1.2 V) | 1.74 deg | 0.88 dB | 13.70 dB | 0.28 deg / 10 mV |
+| slow_cold (trimmed at ss, 27 C, 1.2 V) | 0.76 deg | 0.90 dB | 6.60 dB | 0.37 deg / 10 mV |
+| fast_hot (trimmed at ff, 27 C, 1.2 V) | 1.72 deg | 0.88 dB | 13.67 dB | 0.31 deg / 10 mV |
 
 With the ratiometric DAC and divider that came before, the same bench gave 51.5 and 30.9 degrees
 rms. The window of temperature and supply over which one trim holds the rows at tt is given by
@@ -183,45 +190,45 @@ the crossings in `doc/crossings.md`.
 ## 7 Phase states
 
 The trimmed states at 28 GHz at each corner are plotted below and listed in the table that
-follows, from the element bench of the clean-clone run of cf40a29 (extracted core). The lag is the
+follows, from the element bench of the clean-clone run of a418dc6 (extracted core). The lag is the
 phase of state 0 less that of the state, and each corner takes its own pairs.
 
 ![States at 28 GHz](states_28ghz.png)
 
 | State | Step (deg) | tt C1, C2 | tt dB | tt lag (deg) | slow_cold C1, C2 | slow_cold dB | slow_cold lag (deg) | fast_hot C1, C2 | fast_hot dB | fast_hot lag (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.00 | 42, 13 | 11.54 | 0.0 | 22, 17 | 5.47 | 0.0 | 57, 33 | 14.56 | 0.0 |
-| 1 | 11.25 | 39, 15 | 11.53 | 11.3 | 20, 16 | 5.46 | 12.9 | 52, 36 | 15.21 | 11.9 |
-| 2 | 22.50 | 36, 28 | 10.94 | 22.3 | 18, 17 | 5.19 | 25.0 | 47, 52 | 15.04 | 23.1 |
-| 3 | 33.75 | 32, 33 | 11.18 | 33.7 | 16, 18 | 5.26 | 36.0 | 38, 59 | 15.79 | 34.1 |
-| 4 | 45.00 | 27, 39 | 11.41 | 44.8 | 14, 20 | 5.17 | 46.5 | 29, 69 | 15.40 | 45.6 |
-| 5 | 56.25 | 22, 46 | 11.05 | 55.8 | 12, 23 | 4.72 | 57.8 | 5, 75 | 15.99 | 56.2 |
-| 6 | 67.50 | 11, 51 | 11.54 | 67.4 | 9, 25 | 5.16 | 69.0 | 11, 80 | 14.58 | 67.5 |
-| 7 | 78.75 | 0, 56 | 11.26 | 79.2 | 8, 28 | 4.11 | 80.5 | 0, 84 | 14.56 | 78.8 |
-| 8 | 90.00 | 2, 59 | 10.30 | 89.7 | 5, 30 | 4.49 | 91.2 | 0, 88 | 14.58 | 92.0 |
-| 9 | 101.25 | 0, 62 | 10.07 | 101.9 | 4, 32 | 4.10 | 102.7 | 5, 91 | 14.90 | 101.8 |
-| 10 | 112.50 | 1, 64 | 10.07 | 111.1 | 2, 34 | 4.36 | 114.8 | 12, 96 | 15.84 | 113.0 |
-| 11 | 123.75 | 3, 67 | 10.56 | 123.5 | 0, 36 | 4.91 | 126.6 | 43, 95 | 15.53 | 124.4 |
-| 12 | 135.00 | 17, 68 | 10.51 | 135.0 | 3, 37 | 4.69 | 137.7 | 57, 94 | 15.37 | 135.5 |
-| 13 | 146.25 | 27, 69 | 10.82 | 146.2 | 5, 38 | 4.95 | 147.3 | 66, 92 | 14.92 | 147.1 |
-| 14 | 157.50 | 36, 69 | 10.97 | 157.5 | 9, 39 | 5.35 | 160.2 | 75, 93 | 15.99 | 158.3 |
-| 15 | 168.75 | 43, 69 | 11.35 | 168.6 | 14, 38 | 4.24 | 170.3 | 79, 90 | 15.35 | 169.2 |
-| 16 | 180.00 | 48, 67 | 10.83 | 179.9 | 17, 39 | 5.38 | 181.7 | 84, 88 | 15.36 | 180.7 |
-| 17 | 191.25 | 51, 65 | 10.17 | 190.8 | 20, 38 | 4.65 | 192.2 | 89, 86 | 15.57 | 192.0 |
-| 18 | 202.50 | 57, 65 | 11.51 | 202.2 | 23, 38 | 5.31 | 203.5 | 95, 84 | 15.99 | 202.8 |
-| 19 | 213.75 | 59, 63 | 11.27 | 213.4 | 25, 37 | 4.94 | 214.6 | 88, 81 | 14.83 | 214.2 |
-| 20 | 225.00 | 60, 61 | 11.02 | 224.7 | 27, 36 | 4.94 | 227.5 | 93, 79 | 15.90 | 224.3 |
-| 21 | 236.25 | 60, 59 | 10.73 | 235.7 | 28, 35 | 4.78 | 237.7 | 86, 76 | 14.83 | 236.4 |
-| 22 | 247.50 | 61, 57 | 11.14 | 247.4 | 29, 34 | 4.92 | 248.4 | 84, 73 | 14.83 | 248.0 |
-| 23 | 258.75 | 60, 55 | 11.00 | 257.5 | 30, 33 | 5.36 | 258.6 | 83, 69 | 15.50 | 259.7 |
-| 24 | 270.00 | 59, 52 | 11.26 | 271.1 | 29, 31 | 4.37 | 274.0 | 79, 66 | 14.56 | 270.7 |
-| 25 | 281.25 | 56, 50 | 10.21 | 281.4 | 29, 30 | 4.53 | 282.1 | 77, 61 | 14.81 | 281.7 |
-| 26 | 292.50 | 55, 47 | 10.62 | 292.2 | 29, 28 | 5.21 | 295.8 | 75, 52 | 15.45 | 293.1 |
-| 27 | 303.75 | 53, 44 | 10.40 | 303.4 | 28, 27 | 4.68 | 303.6 | 72, 46 | 14.95 | 304.4 |
-| 28 | 315.00 | 51, 41 | 10.18 | 314.3 | 27, 25 | 4.76 | 316.3 | 69, 40 | 14.53 | 316.2 |
-| 29 | 326.25 | 49, 37 | 10.23 | 325.8 | 26, 23 | 4.97 | 327.5 | 67, 0 | 15.58 | 325.7 |
-| 30 | 337.50 | 47, 30 | 10.79 | 337.4 | 25, 21 | 5.24 | 337.3 | 64, 0 | 15.21 | 336.6 |
-| 31 | 348.75 | 45, 18 | 11.54 | 347.5 | 23, 20 | 4.55 | 351.1 | 60, 0 | 15.20 | 350.1 |
+| 0 | 0.00 | 49, 28 | 11.23 | 0.0 | 49, 37 | 7.09 | 0.0 | 47, 21 | 14.05 | 0.0 |
+| 1 | 11.25 | 46, 21 | 11.50 | 12.4 | 47, 25 | 8.30 | 10.1 | 43, 0 | 15.19 | 13.4 |
+| 2 | 22.50 | 43, 15 | 11.89 | 23.0 | 44, 28 | 7.63 | 21.3 | 40, 30 | 14.54 | 23.9 |
+| 3 | 33.75 | 40, 30 | 11.19 | 33.8 | 41, 33 | 6.99 | 32.8 | 35, 37 | 15.02 | 35.4 |
+| 4 | 45.00 | 36, 35 | 11.40 | 45.0 | 37, 31 | 7.74 | 45.0 | 29, 46 | 15.13 | 46.5 |
+| 5 | 56.25 | 32, 44 | 10.94 | 56.4 | 33, 36 | 7.84 | 56.1 | 24, 54 | 14.44 | 57.8 |
+| 6 | 67.50 | 26, 49 | 11.22 | 67.3 | 28, 42 | 7.98 | 67.5 | 17, 59 | 14.15 | 69.2 |
+| 7 | 78.75 | 15, 54 | 11.86 | 78.7 | 23, 49 | 7.64 | 78.8 | 5, 63 | 14.31 | 80.3 |
+| 8 | 90.00 | 15, 59 | 10.45 | 89.3 | 13, 54 | 8.21 | 90.1 | 1, 66 | 14.06 | 90.7 |
+| 9 | 101.25 | 6, 63 | 10.49 | 101.2 | 11, 59 | 7.12 | 101.2 | 0, 69 | 14.06 | 102.6 |
+| 10 | 112.50 | 0, 66 | 10.48 | 111.3 | 3, 63 | 7.12 | 112.6 | 3, 72 | 14.43 | 114.1 |
+| 11 | 123.75 | 0, 69 | 10.44 | 123.6 | 0, 66 | 6.92 | 123.2 | 13, 75 | 15.04 | 125.3 |
+| 12 | 135.00 | 1, 72 | 10.86 | 134.9 | 0, 69 | 6.89 | 135.5 | 32, 75 | 14.90 | 136.5 |
+| 13 | 146.25 | 13, 74 | 11.10 | 146.3 | 5, 71 | 6.95 | 146.0 | 43, 75 | 15.02 | 147.7 |
+| 14 | 157.50 | 28, 74 | 10.91 | 157.6 | 0, 76 | 8.31 | 157.6 | 51, 74 | 14.91 | 159.3 |
+| 15 | 168.75 | 37, 75 | 11.43 | 168.6 | 21, 75 | 7.87 | 168.8 | 58, 74 | 15.51 | 170.4 |
+| 16 | 180.00 | 45, 73 | 10.80 | 179.9 | 32, 75 | 7.99 | 180.2 | 61, 71 | 14.56 | 182.0 |
+| 17 | 191.25 | 52, 74 | 11.91 | 191.2 | 40, 75 | 8.31 | 190.8 | 66, 70 | 15.01 | 192.8 |
+| 18 | 202.50 | 55, 71 | 10.86 | 201.9 | 46, 72 | 7.24 | 202.3 | 68, 68 | 14.73 | 203.8 |
+| 19 | 213.75 | 58, 69 | 10.44 | 213.9 | 52, 72 | 8.06 | 214.0 | 69, 66 | 14.50 | 215.2 |
+| 20 | 225.00 | 62, 68 | 11.07 | 224.9 | 55, 70 | 7.64 | 224.6 | 69, 64 | 14.31 | 226.5 |
+| 21 | 236.25 | 63, 66 | 10.74 | 235.8 | 57, 68 | 7.21 | 235.4 | 69, 62 | 14.42 | 237.7 |
+| 22 | 247.50 | 64, 64 | 10.73 | 247.5 | 62, 67 | 8.37 | 247.5 | 68, 60 | 14.42 | 247.9 |
+| 23 | 258.75 | 65, 62 | 11.07 | 258.9 | 60, 64 | 6.99 | 259.2 | 68, 57 | 15.23 | 260.7 |
+| 24 | 270.00 | 66, 60 | 11.68 | 268.9 | 61, 62 | 7.23 | 270.6 | 66, 54 | 15.32 | 271.5 |
+| 25 | 281.25 | 64, 57 | 11.48 | 282.0 | 63, 60 | 8.23 | 281.2 | 63, 51 | 14.77 | 282.6 |
+| 26 | 292.50 | 63, 54 | 11.84 | 292.9 | 62, 57 | 8.26 | 293.6 | 61, 47 | 14.79 | 293.3 |
+| 27 | 303.75 | 61, 51 | 11.71 | 303.2 | 59, 55 | 7.15 | 302.6 | 59, 40 | 15.17 | 305.2 |
+| 28 | 315.00 | 58, 48 | 10.98 | 315.1 | 59, 51 | 8.25 | 314.4 | 56, 38 | 14.05 | 317.1 |
+| 29 | 326.25 | 56, 44 | 11.01 | 326.1 | 56, 48 | 7.48 | 326.1 | 54, 31 | 14.19 | 327.7 |
+| 30 | 337.50 | 54, 38 | 11.35 | 337.4 | 54, 44 | 7.53 | 337.2 | 52, 0 | 15.24 | 338.7 |
+| 31 | 348.75 | 52, 29 | 11.85 | 347.8 | 52, 38 | 7.96 | 348.5 | 49, 16 | 14.31 | 351.4 |
 
 ## 8 Frequency response
 
@@ -229,12 +236,13 @@ The element holds its trim only near 28 GHz. The L1-C2 series resonance that giv
 360 degrees also gives each state its own phase slope, so a state table trimmed at 28 GHz keeps
 the rms phase error within 3 degrees only from 27.75 to 28.25 GHz. The plot below is the 32
 trimmed states at tt on transistors, from the Touchstone files of the element bench (S11, S21,
-S12 and S22 from 24 to 32 GHz, clean-clone run of cf40a29, extracted core).
+S12 and S22 from 24 to 32 GHz, clean-clone run of a418dc6, extracted core).
 
 ![States over the band at tt](states_band_tt.png)
 
-The 26 to 30 GHz sweep of all 32 states on the model (`make sweep`, `doc/sweep.md`) gives the
-figures below at tt with the nominal table. They are the model's, and the last column gives the
+The 26 to 30 GHz sweep of all 32 states on the model (`make sweep`, `doc/sweep.md`, on the model
+of commit f9704fc, before the tracking bias and the held stage 2 current, not run again since)
+gives the figures below at tt with the nominal table of that commit. They are the model's, and the last column gives the
 model's largest difference from the transistors over the 32 states at that frequency, from the
 same model bench.
 
@@ -255,52 +263,68 @@ Outside 28.00 to 28.25 GHz the states miss the rms phase error and gain spread r
 
 ## 9 Compression
 
-The output 1 dB compression point is read from a stepped 28 GHz tone on transistors at six states:
-the four corners of the code plane and the nominal states of least and greatest gain. The figures
-below come from the p1db bench of the clean-clone run of cf40a29 (extracted core), and the peak
-collector voltage of Q2 is read at the compression point.
+The output 1 dB compression point is read from a stepped 28 GHz tone on transistors. At each
+corner the p1db bench trims that corner's process at final test (27 C, 1.2 V) and judges three
+of the part's trimmed states: the states of least and greatest gain at the corner, and the state
+whose phase moves fastest with the tap voltages. The figures below come from the clean-clone run
+of a418dc6 (extracted core), and the peak collector voltage of Q2 is read at the compression
+point.
 
-| Corner | Least OP1dB (dBm) | State | Peak Vce of Q2 (V) | State |
-|---|---|---|---|---|
-| tt | 1.16 | (0, 0) | 2.05 | (41, 13) |
-| slow_cold | -2.52 | (41, 13) | 1.81 | (96, 32) |
-| fast_hot | -0.20 | (32, 96) | 1.78 | (127, 127) |
+| Corner | State (C1, C2) | Judged for | Gain (dB) | OP1dB (dBm) | Peak Vce of Q2 (V) |
+|---|---|---|---|---|---|
+| tt | (58, 69) | least gain | 10.10 | -2.70 | 1.437 |
+| tt | (52, 74) | greatest gain | 11.47 | -4.13 | 1.399 |
+| tt | (64, 64) | steepest phase | 10.62 | 3.78 | 1.770 |
+| slow_cold | (44, 35) | least gain | 6.57 | 5.51 | 1.934 |
+| slow_cold | (3, 58) | greatest gain | 8.54 | -2.46 | 1.383 |
+| slow_cold | (60, 60) | steepest phase | 6.70 | 4.16 | 1.766 |
+| fast_hot | (66, 66) | least gain | 13.54 | 3.19 | 1.780 |
+| fast_hot | (10, 57) | greatest gain | 15.53 | 1.75 | 1.686 |
+| fast_hot | (67, 64) | steepest phase | 13.61 | 4.64 | 1.889 |
 
-The bench holds each level for 0.4 ns, and the HBT's self-heating settles in about 5 ns, so it
-reads the compression point of the driver up to about 1 dB low. With four times the dwell, peak
-Vce at fast_hot is 1.794 V (design run, section 14). In the states (41, 13) and (48, 36) at tt, and
-(96, 32) at slow_cold, the varactors sit on the steep part of their C(V), and the loads' gain rises
-as the driver compresses, so 1 dB of compression comes only at +4.6 to +6.3 dBm out, where the
-collector of Q2 peaks at 1.81 to 2.05 V. The model's compression point is the driver's alone (0.73
-dBm at tt in the state (44, 16), against 0.66 dBm for the driver alone).
+The row of -3 dBm is missed at tt, in the state (52, 74). There the loads compress first: a
+varactor biased near the foot of its C(V) sees its capacitance averaged over the curvature of
+C(V) as the swing grows, and the state's gain falls at -14.6 dBm in. In other states, such as
+(64, 64) and (44, 35), the curvature has the other sign, the loads' gain rises as the driver
+compresses, and 1 dB of compression comes only at +4 to +5.5 dBm out, where Q2 peaks at up to
+1.934 V. The bench judges three states, and the curvature of the trimmed grid puts other states
+at tt further into compression than (52, 74) (design notes, section 7), so the element's least
+OP1dB over all 32 states lies lower than the row's figure. The bench holds each level for 0.4
+ns, and the HBT's self-heating settles in about 5 ns, so it reads the compression point of the
+driver up to about 1 dB low. The model's compression point is the driver's alone (1.83 dBm at tt,
+against 1.76 dBm for the driver alone, model bench of the same run).
 
 ![Compression](compression.png)
 
 ## 10 Enable, wake-up and power-down
 
 The element is enabled by `en`. While `en` is low, the DAC strings, vmid and the bias are opened,
-the references and bases are clamped to vss, and the supply current at fast_hot is 2.56 uA
-(0.08 uA at tt). Enabled, it draws 10.23 mA at tt and 12.77 mA at fast_hot (`idd` bench,
-clean-clone run of cf40a29). The table and the codes are held while disabled, so the radio can
+the references and bases are clamped to vss, and the supply current at fast_hot is 1.09 uA
+(0.05 uA at tt). Enabled, it draws 11.10 mA at tt and 14.28 mA at fast_hot (`idd` bench,
+clean-clone run of a418dc6). The table and the codes are held while disabled, so the radio can
 gate the element between TDD slots and change its state meanwhile.
 
 The `function` bench runs the whole circuit with its logic in ngspice, the RTL in Icarus through
-d_cosim. It loads two entries by scan, changes the state twice while disabled, enables the
-element, and reads a gated 28 GHz tone every 10 ns from 10 to 200 ns after enable and once at
-490 ns. The wake-up is the first window from which every later one stays within 1 dB and 3
-degrees of the last. A second set of runs loads the eight stepped states and steps through them
-with `update`, and each must come within 1 dB and 3 degrees of the small-signal S21 of its codes.
-The figures are given below.
+d_cosim, on the eight stepped states of the part's own final-test trim. Two runs each load two
+entries by scan, change the state twice while disabled and enable the element, and read a gated
+28 GHz tone at 10 and 30 ns and every 10 ns from 50 to 200 ns after enable. Two more runs are
+enabled from the start and step through three states each with `update`, with tone windows every
+10 ns to 60 ns and at 80 and 120 ns after each strobe. Every read is compared with the
+small-signal S21 of its state at the frequency that the simulator's time steps carry, from an AC
+run in the same bench. The wake-up and the switching time are the first window from which every
+later one stays within 1 dB and 3 degrees of it, and the last window of every state must be
+within that tolerance. The figures are given below (clean-clone run of a418dc6).
 
-| Corner | Wake-up (ns) | Stepped states within 1 dB and 3 deg | Run |
+| Corner | Wake-up to state 0, 16 (ns) | Slowest step (ns) | Stepped states within 1 dB and 3 deg |
 |---|---|---|---|
-| tt | 70 | 8 of 8 | clean-clone run of 4d58c86 |
-| slow_cold | 90 | 8 of 8 | clean-clone run of 4d58c86 |
-| fast_hot | 70 | 8 of 8 | clean-clone run of 4d58c86 |
+| tt | 110, 100 | 60 (to state 24) | 8 of 8 |
+| slow_cold | 120, 140 | 80 (to state 24) | 8 of 8 |
+| fast_hot | 110, 170 | 60 (to state 24) | 8 of 8 |
 
-The windows read every 10 ns, so a figure is an upper bound to within 10 ns. At tt the window
-60 ns after the enable to state 0 reads 3.0 degrees from the last one, at the edge of the
-tolerance.
+The wake-up is set by the bias core, which settles slowly at its 25 uA a branch, and by the tap
+currents that it feeds (design notes, section 7), so the 50 ns stretch row is missed. The step
+from state 8 to state 24 at slow_cold moves C1 from code 14 to 63 and settles last, 2.1 degrees
+from its final value at 80 ns.
 
 ## 11 Control logic
 
@@ -323,7 +347,7 @@ results of the `logic` and `flow` benches are given below.
 
 | Figure | Value | Run |
 |---|---|---|
-| Testbench checks, failures | 286, 0 | `logic` bench, clean-clone run of cf40a29 |
+| Testbench checks, failures | 286, 0 | `logic` bench, clean-clone run of a418dc6 |
 | Output bits unknown after reset | 0 of 15 | `logic` bench, same run |
 | Cells after the flow, flip-flops | 2,061, 484 | `flow` bench, same run |
 | Core area | 118,879 um2 | `flow` bench, same run |
@@ -366,11 +390,13 @@ settling after enable. Its agreement with the transistors is given below.
 
 | Corner | 26 GHz (dB, deg) | 27 GHz | 28 GHz | 29 GHz | 30 GHz | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.54, 3.26 | 0.20, 1.81 | 0.07, 0.78 | 0.24, 2.42 | 0.69, 6.34 | clean-clone run of cf40a29 |
+| tt | 0.47, 2.82 | 0.18, 1.52 | 0.08, 0.75 | 0.28, 2.29 | 0.77, 6.71 | clean-clone run of a418dc6 |
 | slow_cold | 0.24, 1.63 | 0.14, 0.92 | 0.13, 0.78 | 0.29, 1.83 | 0.65, 4.69 | `signoff sim`, commit cf40a29 |
 | fast_hot | 0.91, 5.82 | 0.25, 1.79 | 0.03, 0.24 | 0.10, 1.51 | 0.15, 2.49 | `signoff sim`, commit cf40a29 |
 
-The model meets its rows (0.5 dB and 2 degrees) at 28 GHz at every corner, and holds within
+The slow_cold and fast_hot rows come from the circuits before the tracking bias and the held
+stage 2 current, and have not been run again. The model meets its rows (0.5 dB and 2 degrees) at
+28 GHz at every corner, and holds within
 about 0.3 dB and 2.5 degrees from 27 to 29 GHz. Only its gate branches are fitted over
 the band. The junction branches, Cs and the RF returns are taken at 28 GHz, so its errors grow
 towards 26 and 30 GHz.
@@ -391,13 +417,15 @@ not drawn, and L1 and the hybrid are lumped models.
 
 ## 14 Open items
 
-The items below stay open, and `signoff/pending` lists the first.
+The items below stay open. `signoff/pending` lists the first two and the leaves not yet drawn.
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Peak Vce of Q2 at P1dB | 2.05 V at tt in the state (41, 13) and 2.02 V in (48, 36), 1.794 V at fast_hot with four times the dwell | The load line is chosen for 1.8 V at fast_hot, which the third load line meets. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
-| Wake-up within 50 ns (stretch) | 90 ns at slow_cold | Missed. The tap nodes and the bias set 70 to 90 ns |
+| Output 1 dB compression | -4.13 dBm at tt in the trimmed state (52, 74), -2.46 dBm at slow_cold, +1.75 dBm at fast_hot | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
+| Peak Vce of Q2 at P1dB | 1.934 V at slow_cold in the state (44, 35), 1.889 V at fast_hot in (67, 64) | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Drawn dac7, vmid and bias | schematic | Their locked rows (DNL, vmid wake-up, bias-loop margin) wait for their layouts |
+| Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
+| Wake-up within 50 ns (stretch) | 170 ns at fast_hot | Missed. The bias core and the tap currents set 100 to 170 ns |
 | Band | 27.75 to 28.25 GHz within 3 degrees rms | A channel away from 28 GHz needs its own trimmed table |
 | Wire resistance | not extracted | The extraction holds capacitance only, so the vmid mesh and the RF straps add series resistance that no figure holds |
-| Crossings | schematic of cdd0a0e | The shortest benches at the crossings of the specification's ranges (`doc/crossings.md`) were run on the schematic before the core was drawn, and not again since |
 | Final-test trim | not simulated | The sequence of section 6 was not simulated as a whole |

@@ -632,3 +632,18 @@ commit 146c52c once more, so the row is met only while the trim leaves out pairs
 (18, 72), whose loads compress first, and the trim has no rule that does so. In (44, 35) the
 loads expand, and Q2 peaks at 1.934 V at slow_cold. Without the start-up kick the core rests at
 zero and takes the sink and Ic2 with it, so `startup_stage1` still catches that fault.
+
+**At tt the row is missed in another trimmed state.** The clean-clone `.ci/run` of commit a418dc6
+read -4.13 dBm at tt in the state (52, 74), whose tone compressed by 1 dB at -14.6 dBm in, with
+-2.70 dBm in (58, 69) and +3.78 dBm in (64, 64); slow_cold read -2.46 dBm and fast_hot +1.75 dBm.
+A state's loads compress where the real part of the second derivative of ln S21 over the codes
+is negative, since the RF swing averages C(V) over its curvature. On the composed grids of final
+test in that run, the sum of that curvature over C1 and C2 ranks every judged state at every
+corner in the order of its OP1dB: -0.0049 per code squared in (52, 74), -0.0019 in (58, 69) and
++0.0043 in (64, 64) at tt. A trim that leaves out pairs below -0.0015 could not place the states
+(10.5 degrees rms at best at tt), because 14 of the 32 trimmed states lie below it, down to
+-0.0065 in (45, 73), and the phases they cover are reached at the gain floor only on such pairs
+(13 states at slow_cold and 15 at fast_hot). The bench judges three states, so the element's
+worst state over all 32 can lie below its figure. The row therefore stays open in `signoff/pending`, and the cure is in the loads: a
+lower RF swing across each varactor, or varactors in anti-series so that the curvature of one
+half cancels that of the other.
