@@ -205,7 +205,9 @@ The element as landed, with every row met on the extracted core, was read again 
 design review by a reviewer who had no part in it, with short decks on the extracted
 netlists. T1 was then confirmed with the element bench moved in temperature and supply.
 T1 and T2 are fixed; T3 and T4 stay open for the next step of the plan, where the driver is
-brought inside its device ratings and every leaf is drawn.
+brought inside its device ratings and every leaf is drawn. With T2 fixed, ``p1db`` judges states
+that a part carries, and at tt the output compression point of one of them, whose loads compress
+first, is 1.1 dB short of its row; it stays open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
