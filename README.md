@@ -34,14 +34,16 @@ and the datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit a418dc6 of 2026-12-21 (8 cores, 19 minutes in all, the
+clean-clone run of `.ci/run` on commit 597d356 of 2026-12-21 (8 cores, 19 minutes in all, the
 three configurations one after the other). Every figure of the element comes from the extracted
 core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
 those three leaves are not drawn; the last column says which view each figure comes from. The
-verdict of that run was SIGNOFF FAIL on one row, the output compression point at tt, which three
-recorded attempts left short and which `signoff/pending` now holds, so the same run ends in
-SIGNOFF OPEN (section 14 of the datasheet). The datasheet, `doc/datasheet.md`, gives every
+verdict of that run was SIGNOFF OPEN: every row is met but the output compression point at tt,
+which three recorded attempts left short and which `signoff/pending` holds with its figure
+(section 14 of the datasheet). The run before it, on commit a418dc6 without that pending row,
+gave the same figures but the settling time of one step at tt (60 ns there, 80 ns here, read
+from windows 20 ns apart past 60 ns). The datasheet, `doc/datasheet.md`, gives every
 figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
@@ -76,7 +78,7 @@ figure with its conditions.
 | Gain spread over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 1 | 0.90127 | dB | slow_cold | 0.87895 | 0.90127 | met on the schematic | extracted |
 | S21 in every state, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at least 3 | 6.5976 | dB | slow_cold | 6.5976 | 13.667 | met on the schematic | extracted |
 | Largest phase change of a state for 10 mV more supply, trimmed at 27 C and 1.2 V | at most 0.5 | 0.36767 | deg | slow_cold | 0.31339 | 0.36767 | met on the schematic | extracted |
-| Update strobe to output within 1 dB and 3 degrees of the new state, worst step | at most 200 | 80 | ns | slow_cold | 60 | 80 | met on the schematic | extracted |
+| Update strobe to output within 1 dB and 3 degrees of the new state, worst step | at most 200 | 80 | ns | tt | 60 | 80 | met on the schematic | extracted |
 
 The two drawn leaves are judged alone in the same run, on their extracted netlists, and both
 ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault caught by LVS).

@@ -94,8 +94,8 @@ samples with fixed seeds at typical. The corners are listed below.
 
 ## 5 Electrical characteristics
 
-The figures below come from the clean-clone run of `.ci/run` on commit a418dc6 of 2026-12-21,
-which ended in SIGNOFF FAIL on one row, the output compression point, now listed in
+The figures below come from the clean-clone run of `.ci/run` on commit 597d356 of 2026-12-21,
+which ended in SIGNOFF OPEN: every row is met but the output compression point, listed in
 `signoff/pending` (section 14). Every figure of the element was simulated with the drawn core
 extracted (`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and with the
 DACs, vmid and the bias on their schematics. Each corner's part is trimmed at its own process at
@@ -116,7 +116,7 @@ column "Worst" gives the worst corner or sample, and the limits are the specific
 | Phase change of a state for 10 mV more supply, one trim | at most 0.5 deg | 0.37 deg | slow_cold | 0.31 to 0.37 | extracted |
 | Output 1 dB compression, three judged states | at least -3 dBm | -4.13 dBm | tt | -4.13 to 1.75, missed | extracted |
 | Enable to output within 1 dB and 3 deg | at most 200 ns | 170 ns | fast_hot | 110 to 170 | extracted |
-| Update to output within 1 dB and 3 deg of the new state | at most 200 ns | 80 ns | slow_cold | 60 to 80 | extracted |
+| Update to output within 1 dB and 3 deg of the new state | at most 200 ns | 80 ns | tt, slow_cold | 60 to 80 | extracted |
 | Enabled supply current | at most 15 mA | 11.10 mA | tt | | extracted |
 | Power-down supply current | at most 10 uA | 1.09 uA | fast_hot | | extracted |
 | Wake-up (stretch) | at most 50 ns | 170 ns | fast_hot | 110 to 170, missed | extracted |
@@ -176,7 +176,7 @@ drop, and each DAC string hangs from vss on a current from the bias, so the Vgs 
 widens with its transition, about 0.85 times at -40 C and 1.15 times at 85 C, and moves little
 with vdd. The `hold` bench trims each corner's process at 27 C and 1.2 V, applies the table at the
 corner's own temperature and supply, and again with vdd 10 mV higher. Its figures are given below
-(clean-clone run of commit a418dc6, extracted core with dac7, bias and vmid on their schematics).
+(clean-clone run of commit 597d356, extracted core with dac7, bias and vmid on their schematics).
 
 | Corner | RMS phase error | Gain spread | S21 min | Supply pushing |
 |---|---|---|---|---|
@@ -190,7 +190,7 @@ the crossings in `doc/crossings.md`.
 ## 7 Phase states
 
 The trimmed states at 28 GHz at each corner are plotted below and listed in the table that
-follows, from the element bench of the clean-clone run of a418dc6 (extracted core). The lag is the
+follows, from the element bench of the clean-clone run of 597d356 (extracted core). The lag is the
 phase of state 0 less that of the state, and each corner takes its own pairs.
 
 ![States at 28 GHz](states_28ghz.png)
@@ -236,7 +236,7 @@ The element holds its trim only near 28 GHz. The L1-C2 series resonance that giv
 360 degrees also gives each state its own phase slope, so a state table trimmed at 28 GHz keeps
 the rms phase error within 3 degrees only from 27.75 to 28.25 GHz. The plot below is the 32
 trimmed states at tt on transistors, from the Touchstone files of the element bench (S11, S21,
-S12 and S22 from 24 to 32 GHz, clean-clone run of a418dc6, extracted core).
+S12 and S22 from 24 to 32 GHz, clean-clone run of 597d356, extracted core).
 
 ![States over the band at tt](states_band_tt.png)
 
@@ -267,7 +267,7 @@ The output 1 dB compression point is read from a stepped 28 GHz tone on transist
 corner the p1db bench trims that corner's process at final test (27 C, 1.2 V) and judges three
 of the part's trimmed states: the states of least and greatest gain at the corner, and the state
 whose phase moves fastest with the tap voltages. The figures below come from the clean-clone run
-of a418dc6 (extracted core), and the peak collector voltage of Q2 is read at the compression
+of 597d356 (extracted core), and the peak collector voltage of Q2 is read at the compression
 point.
 
 | Corner | State (C1, C2) | Judged for | Gain (dB) | OP1dB (dBm) | Peak Vce of Q2 (V) |
@@ -301,7 +301,7 @@ against 1.76 dBm for the driver alone, model bench of the same run).
 The element is enabled by `en`. While `en` is low, the DAC strings, vmid and the bias are opened,
 the references and bases are clamped to vss, and the supply current at fast_hot is 1.09 uA
 (0.05 uA at tt). Enabled, it draws 11.10 mA at tt and 14.28 mA at fast_hot (`idd` bench,
-clean-clone run of a418dc6). The table and the codes are held while disabled, so the radio can
+clean-clone run of 597d356). The table and the codes are held while disabled, so the radio can
 gate the element between TDD slots and change its state meanwhile.
 
 The `function` bench runs the whole circuit with its logic in ngspice, the RTL in Icarus through
@@ -313,17 +313,17 @@ enabled from the start and step through three states each with `update`, with to
 small-signal S21 of its state at the frequency that the simulator's time steps carry, from an AC
 run in the same bench. The wake-up and the switching time are the first window from which every
 later one stays within 1 dB and 3 degrees of it, and the last window of every state must be
-within that tolerance. The figures are given below (clean-clone run of a418dc6).
+within that tolerance. The figures are given below (clean-clone run of 597d356).
 
 | Corner | Wake-up to state 0, 16 (ns) | Slowest step (ns) | Stepped states within 1 dB and 3 deg |
 |---|---|---|---|
-| tt | 110, 100 | 60 (to state 24) | 8 of 8 |
+| tt | 110, 100 | 80 (to state 24) | 8 of 8 |
 | slow_cold | 120, 140 | 80 (to state 24) | 8 of 8 |
 | fast_hot | 110, 170 | 60 (to state 24) | 8 of 8 |
 
 The wake-up is set by the bias core, which settles slowly at its 25 uA a branch, and by the tap
 currents that it feeds (design notes, section 7), so the 50 ns stretch row is missed. The step
-from state 8 to state 24 at slow_cold moves C1 from code 14 to 63 and settles last, 2.1 degrees
+from state 8 to state 24 at slow_cold moves C1 from code 14 to 63 and settles last, 2.0 degrees
 from its final value at 80 ns.
 
 ## 11 Control logic
@@ -347,7 +347,7 @@ results of the `logic` and `flow` benches are given below.
 
 | Figure | Value | Run |
 |---|---|---|
-| Testbench checks, failures | 286, 0 | `logic` bench, clean-clone run of a418dc6 |
+| Testbench checks, failures | 286, 0 | `logic` bench, clean-clone run of 597d356 |
 | Output bits unknown after reset | 0 of 15 | `logic` bench, same run |
 | Cells after the flow, flip-flops | 2,061, 484 | `flow` bench, same run |
 | Core area | 118,879 um2 | `flow` bench, same run |
@@ -390,7 +390,7 @@ settling after enable. Its agreement with the transistors is given below.
 
 | Corner | 26 GHz (dB, deg) | 27 GHz | 28 GHz | 29 GHz | 30 GHz | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.47, 2.82 | 0.18, 1.52 | 0.08, 0.75 | 0.28, 2.29 | 0.77, 6.71 | clean-clone run of a418dc6 |
+| tt | 0.47, 2.82 | 0.18, 1.52 | 0.08, 0.75 | 0.28, 2.29 | 0.77, 6.71 | clean-clone run of 597d356 |
 | slow_cold | 0.24, 1.63 | 0.14, 0.92 | 0.13, 0.78 | 0.29, 1.83 | 0.65, 4.69 | `signoff sim`, commit cf40a29 |
 | fast_hot | 0.91, 5.82 | 0.25, 1.79 | 0.03, 0.24 | 0.10, 1.51 | 0.15, 2.49 | `signoff sim`, commit cf40a29 |
 
