@@ -287,9 +287,10 @@ varactor biased near the foot of its C(V) sees its capacitance averaged over the
 C(V) as the swing grows, and the state's gain falls at -14.6 dBm in. In other states, such as
 (64, 64) and (44, 35), the curvature has the other sign, the loads' gain rises as the driver
 compresses, and 1 dB of compression comes only at +4 to +5.5 dBm out, where Q2 peaks at up to
-1.934 V. The bench judges three states, and the curvature of the trimmed grid puts other states
-at tt further into compression than (52, 74) (design notes, section 7), so the element's least
-OP1dB over all 32 states lies lower than the row's figure. The bench holds each level for 0.4
+1.934 V. The bench judges three states, and the others can lie further into compression. A
+scratch run of the same sweep over all 32 trimmed states at tt (design notes, section 7) read the
+least OP1dB at -5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V
+in (49, 28). The bench holds each level for 0.4
 ns, and the HBT's self-heating settles in about 5 ns, so it reads the compression point of the
 driver up to about 1 dB low. The model's compression point is the driver's alone (1.83 dBm at tt,
 against 1.76 dBm for the driver alone, model bench of the same run).
@@ -421,8 +422,8 @@ The items below stay open. `signoff/pending` lists the first two and the leaves 
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Output 1 dB compression | -4.13 dBm at tt in the trimmed state (52, 74), -2.46 dBm at slow_cold, +1.75 dBm at fast_hot | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
-| Peak Vce of Q2 at P1dB | 1.934 V at slow_cold in the state (44, 35), 1.889 V at fast_hot in (67, 64) | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Output 1 dB compression | -4.13 dBm at tt in the trimmed state (52, 74), -2.46 dBm at slow_cold, +1.75 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
+| Peak Vce of Q2 at P1dB | 1.934 V at slow_cold in the state (44, 35), 1.889 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
 | Drawn dac7, vmid and bias | schematic | Their locked rows (DNL, vmid wake-up, bias-loop margin) wait for their layouts |
 | Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
 | Wake-up within 50 ns (stretch) | 170 ns at fast_hot | Missed. The bias core and the tap currents set 100 to 170 ns |

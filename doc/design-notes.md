@@ -647,3 +647,11 @@ corner in the order of its OP1dB: -0.0049 per code squared in (52, 74), -0.0019 
 worst state over all 32 can lie below its figure. The row therefore stays open in `signoff/pending`, and the cure is in the loads: a
 lower RF swing across each varactor, or varactors in anti-series so that the curvature of one
 half cancels that of the other.
+
+**All 32 states at tt.** The bench's three states do not include the worst one. A scratch run of
+the p1db sweep over all 32 states of the element bench's tt trim, on the corner header and
+extracted cells of the clean-clone run of a418dc6, read the least OP1dB at -5.39 dBm in (45, 73),
+the state of most negative curvature above. Five states fall below -3 dBm: (45, 73) -5.39,
+(37, 75) -4.71, (28, 74) -4.39, (55, 71) -4.15 and (52, 74) -4.13 dBm. In the states whose loads
+expand Q2 peaks higher than in the judged ones, at up to 2.055 V in (49, 28), 2.048 V in
+(46, 21) and 2.011 V in (52, 29), where the judged states at tt peak at 1.770 V.
