@@ -184,8 +184,21 @@ corner's own temperature and supply, and again with vdd 10 mV higher. Its figure
 | fast_hot (trimmed at ff, 27 C, 1.2 V) | 1.72 deg | 0.88 dB | 13.67 dB | 0.31 deg / 10 mV |
 
 With the ratiometric DAC and divider that came before, the same bench gave 51.5 and 30.9 degrees
-rms. The window of temperature and supply over which one trim holds the rows at tt is given by
-the crossings in `doc/crossings.md`.
+rms. The crossings in `doc/crossings.md` take a typical part, trimmed at 27 C and 1.2 V, to each
+end of the temperature and supply ranges alone (schematic of dac7, bias and vmid, `make
+crossings` on commit a794de3). The table below gives their hold figures.
+
+| Crossing | RMS phase error | Gain spread | S21 min | Supply pushing |
+|---|---|---|---|---|
+| tt, -40 C, 1.2 V | 0.88 deg | 0.81 dB | 12.31 dB | 0.27 deg / 10 mV |
+| tt, 85 C, 1.2 V | 1.68 deg | 0.94 dB | 8.31 dB | 0.24 deg / 10 mV |
+| tt, 27 C, 1.14 V | 0.53 deg | 0.75 dB | 10.18 dB | 0.32 deg / 10 mV |
+| tt, 27 C, 1.26 V | 0.60 deg | 0.76 dB | 10.63 dB | 0.18 deg / 10 mV |
+
+One trim therefore holds every hold row at tt over the whole range, -40 to 85 C and 1.14 to
+1.26 V. Of the crossings that pair the process with the passives and the HBT the other way,
+ff_hot_low (ff, 1.14 V, 85 C, bcs passives and HBT) misses two rows by a small margin: 1.01 dB of
+gain spread and 0.56 degrees per 10 mV of pushing (section 14).
 
 ## 7 Phase states
 
@@ -418,12 +431,13 @@ not drawn, and L1 and the hybrid are lumped models.
 
 ## 14 Open items
 
-The items below stay open. `signoff/pending` lists the first two and the leaves not yet drawn.
+The items below stay open. `signoff/pending` lists the first three and the leaves not yet drawn.
 
 | Item | Figure | Where it stands |
 |---|---|---|
 | Output 1 dB compression | -4.13 dBm at tt in the trimmed state (52, 74), -2.46 dBm at slow_cold, +1.75 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
 | Peak Vce of Q2 at P1dB | 1.934 V at slow_cold in the state (44, 35), 1.889 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Hold at ff_hot_low | 1.01 dB of gain spread, 0.56 deg / 10 mV of pushing | A crossing outside the sign-off corners (ff, 1.14 V, 85 C, bcs passives and HBT), from `make crossings` on commit a794de3. Both rows are met at fast_hot |
 | Drawn dac7, vmid and bias | schematic | Their locked rows (DNL, vmid wake-up, bias-loop margin) wait for their layouts |
 | Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
 | Wake-up within 50 ns (stretch) | 170 ns at fast_hot | Missed. The bias core and the tap currents set 100 to 170 ns |
