@@ -185,8 +185,8 @@ corner's own temperature and supply, and again with vdd 10 mV higher. Its figure
 
 With the ratiometric DAC and divider that came before, the same bench gave 51.5 and 30.9 degrees
 rms. The crossings in `doc/crossings.md` take a typical part, trimmed at 27 C and 1.2 V, to each
-end of the temperature and supply ranges alone (schematic of dac7, bias and vmid, `make
-crossings` on commit a794de3). The table below gives their hold figures.
+end of the temperature and supply ranges alone (every block on its schematic, `make crossings`
+on commit a794de3). The table below gives their hold figures.
 
 | Crossing | RMS phase error | Gain spread | S21 min | Supply pushing |
 |---|---|---|---|---|

@@ -656,8 +656,8 @@ the state of most negative curvature above. Five states fall below -3 dBm: (45, 
 expand Q2 peaks higher than in the judged ones, at up to 2.055 V in (49, 28), 2.048 V in
 (46, 21) and 2.011 V in (52, 29), where the judged states at tt peak at 1.770 V.
 
-**One trim at the crossings.** `make crossings` on commit a794de3 (schematic of dac7, bias and
-vmid) took a typical part trimmed at 27 C and 1.2 V to -40 and 85 C and to 1.14 and 1.26 V, and
+**One trim at the crossings.** `make crossings` on commit a794de3 (every block on its
+schematic) took a typical part trimmed at 27 C and 1.2 V to -40 and 85 C and to 1.14 and 1.26 V, and
 every hold row was met, at worst 1.68 degrees rms and 0.94 dB of spread at 85 C. The crossing
 ff_hot_low (ff, 1.14 V, 85 C, bcs passives and HBT) read 2.41 degrees rms, 1.011 dB of spread
 and 0.560 degrees per 10 mV, so the spread and the pushing rows, set at slow_cold and fast_hot,
