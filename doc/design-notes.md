@@ -664,3 +664,11 @@ and 0.560 degrees per 10 mV, so the spread and the pushing rows, set at slow_col
 are missed there by 1 % and 12 %. The low supply at 85 C adds to the fast process's spread, and
 the item stays in `signoff/pending`. The first run of the crossings, beside the clean-clone run
 at the lowest priority, timed four grids out at 15 minutes; the second ran alone.
+
+**Run times in CI.** The function bench took 10.4 minutes at fast_hot in the clean-clone run of
+a418dc6. Its tone windows were thinned (every 10 ns from 50 ns after enable, and at 80 and
+120 ns past 60 ns after a step), and the run of 597d356 took 10.0 minutes at most. The run of
+35804fe, alone on the machine, took 134 minutes in all against 118 and up to 11.7 minutes for a
+run (function at fast_hot, p1db at slow_cold 11.4, flow 10.7), so the 10 minute target is not
+held with margin. Each of function, p1db and hold first trims its part at final test (taps,
+grid, four-port) before its own simulations, and the item stays in `signoff/pending`.
