@@ -55,14 +55,14 @@ xmpo   po   po   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 
 * outputs
 xmpo1  i1   pg   vdd  vdd  sg13_lv_pmos w=280u l=1u ng=56 as=52.36p ad=47.6p ps=328.7u pd=299u           $ 35 x core for 0.74 mA into Qr1
-xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.56u pd=170.88u       $ 79 x copy, 0.83 mA at tt before the sink
+xmpo2  i2   po   vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.56u pd=170.88u       $ 80 x copy, 0.85 mA at tt before the sink
 
 * stage 2 current held flat
 * The sink takes a PTAT share out of i2, so Ic2 is 5.2 mA at slow_cold (4.1 mA before),
 * where stage 2 limited OP1dB, and no more than before at fast_hot, where peak Vce is set.
 xmpk   nk   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u              $ core copy
 xmnk   nk   nk   vss  vss  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ sink reference
-xmnks  i2   nk   vss  vss  sg13_lv_nmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u           $ 6 x sink, 0.21 mA out of i2 at tt
+xmnks  i2   nk   vss  vss  sg13_lv_nmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u           $ 6 x sink, 0.20 mA out of i2 at tt
 
 * varactor tuning currents
 * Each string takes 70 % core copy (super-PTAT once cascoded) and 30 % VBE/R copy (slightly

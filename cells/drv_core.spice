@@ -14,7 +14,7 @@ xq1    c1   b1   vss  vss  npn13G2 Nx=4      $ 3 mA at 0.75 mA per emitter, high
 xqr1   r1   r1   vss  vss  npn13G2 Nx=1      $ 1/4 of Q1, 0.74 mA reference
 
 * stage 2
-xq2    c2   b2   vss  vss  npn13G2 Nx=8      $ 4.5 mA, class AB headroom under drive
+xq2    c2   b2   vss  vss  npn13G2 Nx=8      $ 5.2 mA, class AB headroom under drive
 xqr2   r2   r2   vss  vss  npn13G2 Nx=1      $ 1/8 of Q2, 0.63 mA reference
 
 .ends drv_core
