@@ -13,7 +13,7 @@ xinvn  enb  en   vss vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p  ad=0.34p  ps=
 xinvp  enb  en   vdd vdd sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; balanced edges
 
 * Replica, ten units of the varactor's rfnmos unit, diode connected
-xrep   vmid vmid src vss sg13_lv_nmos w=2u l=0.3u ng=2 m=10 as=0.535p ad=0.535p ps=4.07u pd=4.07u ; 20 uA a unit, Vgs 0.45 V at tt
+xrep   vmid vmid src vss sg13_lv_nmos w=2u l=0.3u ng=2 m=10 as=0.535p ad=0.535p ps=4.07u pd=4.07u ; 20 uA a unit, Vgs 0.48 V at tt
 xrx    src  vss  vss rppd w=4u l=10u b=0                                                  ; 670 ohm, 0.13 V
 
 * Off clamp
