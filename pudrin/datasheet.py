@@ -204,11 +204,10 @@ def compression(folder, dwell_scale=1):
     curves = []
     for c1, c2, printed in bench_states(folder):
         sweeps = [tone_curve(folder / f"tone_{c1}_{c2}.txt", dwell_scale)]
-        # the bench sweeps a state again above or below, and a third time higher still
-        for tag in ("_again", "_higher"):
-            later = folder / f"tone_{c1}_{c2}{tag}.txt"
-            if later.is_file():
-                sweeps.append(tone_curve(later, dwell_scale))
+        # the bench sweeps a state again below where its first sweep began too high
+        later = folder / f"tone_{c1}_{c2}_again.txt"
+        if later.is_file():
+            sweeps.append(tone_curve(later, dwell_scale))
         pin, gain = sweeps[-1]
         try:
             op1db, ip1db, small = measure.p1db_from_sweep(pin, gain, small_points=len(p1db.SMALL_DBM))

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
-CORES = 2
+CORES = 4
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 VARIABLES = ("LOG_DIR", "REPORTS_DIR", "RESULTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES")
 

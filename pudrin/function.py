@@ -22,23 +22,29 @@ BITS = element.BITS
 
 # A wake run loads two entries, changes the state twice while disabled and enables at the first.
 # A step run is enabled from the start, and its first update steps from the codes that reset
-# leaves. Every state is read once, after its wake-up or its step.
+# leaves. Every state is read once, after its wake-up or its step. Each step run carries two
+# states, so that no run reads many more windows than another: a run costs about 8 s of
+# simulation a window, and the longest run sets the bench's time.
 WAKE_RUNS = [(0, 16), (16, 0)]
-STEP_RUNS = [(4, 20, 12), (8, 24, 28)]
+STEP_RUNS = [(4, 20), (8, 24), (12, 28)]
 ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
-# Tone windows every 10 ns from 50 to 200 ns after enable, where the element wakes (110 to 170 ns
-# with the tracking bias), and two before. After a step they come every 10 ns up to 60 ns, then at
-# 80 and 120 ns: on its final-test trim the slow_cold part's step from state 8 to 24 (C1 up by
-# about 50 codes) came within 3 degrees only at 80 ns. Each window costs a run about 10 s. A
-# wake-up or step that is not within tolerance at its last window fails the bench.
-WAKE_SERIES = np.concatenate([[10, 30], np.arange(50, 201, 10)]) * 1e-9
-SWITCH_SERIES = np.array([10, 20, 30, 40, 50, 60, 80, 120]) * 1e-9
+# Tone windows after enable at 50 ns, the stretch row's 50 ns, then at 80 ns and every 10 ns from
+# 100 to 200 ns, where the element wakes (110 to 170 ns with the tracking bias). After a step they
+# come every 10 ns from 20 to 60 ns, then at 80 and 120 ns: no step came within 1 dB and 3 degrees
+# by 10 ns, and on its final-test trim the slow_cold part's step from state 8 to 24 (C1 up by
+# about 50 codes) came within 3 degrees only at 80 ns. A settling time reads as the first window
+# from which every later one is within tolerance, so a state that settles between two windows
+# reads as the later one. A wake-up or step that is not within tolerance at its last window
+# fails the bench.
+WAKE_SERIES = np.concatenate([[50, 80], np.arange(100, 201, 10)]) * 1e-9
+SWITCH_SERIES = np.array([20, 30, 40, 50, 60, 80, 120]) * 1e-9
 WAKE_DWELL = 200e-9
 STEP_DWELL = 130e-9
 # a run stops just after its last read, without the ring-down
 STOP_AFTER = 10e-12
-PROCESSES = 4
+# the transient runs and the states' small-signal sweep, all at once
+PROCESSES = 6
 
 
 # ---------------------------------------------------------------------------
@@ -257,8 +263,9 @@ def progress(step):
 
 def check_runs(wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):
     states = sorted([first for first, _ in wake_runs] + [state for run in step_runs for state in run])
-    if states != sorted(STATES) or len(wake_runs) + len(step_runs) > PROCESSES:
-        raise SimulationError(f"the runs must read each of the states {STATES} once, in at most {PROCESSES} processes")
+    if states != sorted(STATES) or len(wake_runs) + len(step_runs) + 1 > PROCESSES:
+        raise SimulationError(f"the runs must read each of the states {STATES} once, in at most {PROCESSES - 1} "
+                              "processes beside the small-signal sweep")
 
 
 def simulate(session, table, wake_runs=WAKE_RUNS, step_runs=STEP_RUNS):

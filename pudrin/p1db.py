@@ -13,16 +13,14 @@ FREQ = 28e9
 # ngspice processes of one run at most, in the grid, the gains and the sweeps alike
 JOBS = 4
 SMALL_DBM = [-36.0]
-# One sweep in steps of 2 dB covers the states that compress at -22 to -12 dBm in. A state that
-# it leaves short of 1 dB of compression, or compressed by 1 dB already at its first level, is
-# swept again above or below. Each second sweep overlaps the first by two levels, because a state
-# that compresses by 1 dB right at the edge reads on either side of it from one run to the next.
-# States whose loads expand hold their gain far higher (the trimmed states at tt compress at -9 to
-# -4 dBm in), so a state still short of 1 dB after the upper sweep is swept once more, to +1 dBm.
-# The heavily driven levels cost time, so only that state takes them.
-SWEEP_DBM = np.arange(-23.0, -10.5, 2.0)
-HIGH_DBM = np.arange(-13.0, -2.5, 2.0)
-HIGHER_DBM = np.arange(-5.0, 1.5, 2.0)
+# One sweep in steps of 2 dB from -21 to +1 dBm in covers the judged states at every corner in a
+# single run each: they compress by 1 dB at -15 to 0 dBm in (states whose loads expand hold their
+# gain far higher). Three shorter sweeps one after another, each only for the states that the one
+# before left short, took twice the time at slow_cold. A state compressed by 1 dB already at its
+# first level is swept again below, overlapping the first sweep by two levels, because a state that
+# compresses right at the edge reads on either side of it from one run to the next. A state not
+# compressed by 1 dB at +1 dBm in fails.
+SWEEP_DBM = np.arange(-21.0, 1.5, 2.0)
 LOW_DBM = np.arange(-31.0, -18.5, 2.0)
 # the loads ring down in about 0.1 ns, longer near resonance: the small-signal level settles for
 # 1.2 ns, and each later step of 2 dB for 0.19 ns before its read. A dwell scale stretches both
@@ -247,31 +245,21 @@ def sweep(session, states, levels, tag="", dwell_scale=1, jobs=JOBS):
 
 
 def run(session, report=print, states=None, dwell_scale=1, jobs=JOBS, small_signal_db=None):
-    """The part's own states over one sweep, and again above or below it where the sweep missed.
+    """The part's own states over one sweep, and again below it where the sweep began too high.
 
-    The states are those of the part's trim at final test unless given. A state still short of
-    1 dB of compression after the upper sweep is swept a third time, higher. The tone's
-    small-signal gain of each state must read its small-signal S21, where that is known.
+    The states are those of the part's trim at final test unless given. The tone's small-signal
+    gain of each state must read its small-signal S21, where that is known.
     """
     if states is None:
         states, small_signal_db = trimmed_states(session, report, jobs)
     first = np.concatenate([SMALL_DBM, SWEEP_DBM])
     results = sweep(session, states, [first] * len(states), dwell_scale=dwell_scale, jobs=jobs)
-    again = [k for k, result in enumerate(results) if isinstance(result, Exception)]
+    again = [k for k, result in enumerate(results) if isinstance(result, CompressedAtFirst)]
     if again:
-        levels = [np.concatenate([SMALL_DBM, HIGH_DBM if isinstance(results[k], NotCompressed) else LOW_DBM])
-                  for k in again]
-        higher = []
+        levels = [np.concatenate([SMALL_DBM, LOW_DBM])] * len(again)
         for k, result in zip(again, sweep(session, [states[k] for k in again], levels, tag="_again",
                                           dwell_scale=dwell_scale, jobs=jobs)):
-            if isinstance(result, NotCompressed) and isinstance(results[k], NotCompressed):
-                higher.append(k)
             results[k] = result
-        if higher:
-            levels = [np.concatenate([SMALL_DBM, HIGHER_DBM])] * len(higher)
-            for k, result in zip(higher, sweep(session, [states[k] for k in higher], levels, tag="_higher",
-                                               dwell_scale=dwell_scale, jobs=jobs)):
-                results[k] = result
 
     # every state is reported before a failure is raised, so that the others' figures are kept
     worst = {"op1db_dbm": np.inf, "vce_peak_v": -np.inf, "ib_min_ua": np.inf}

@@ -83,26 +83,14 @@ def test_compression_of_a_known_knee(tmp_path):
 
 
 def test_second_sweep_gives_the_figure_and_joins_the_curve(tmp_path):
-    # compressed by 1 dB only at -6 + 1 / 0.5 = -4 dBm in, beyond the first sweep
-    high = np.concatenate([p1db.SMALL_DBM, p1db.HIGH_DBM])
-    folder = p1db_folder(tmp_path / "p1db", [(41, 13, knee(-6.0, 0.5), 7.0, high)])
+    # compressed by 1 dB already at -27 + 1 / 0.5 = -25 dBm in, below the first sweep
+    low = np.concatenate([p1db.SMALL_DBM, p1db.LOW_DBM])
+    folder = p1db_folder(tmp_path / "p1db", [(41, 13, knee(-27.0, 0.5), -14.0, low)])
     curve, = datasheet.compression(folder)
-    assert curve["ip1db_dbm"] == pytest.approx(-4.0, abs=1e-4)
-    assert curve["op1db_dbm"] == pytest.approx(7.0, abs=1e-4)
+    assert curve["ip1db_dbm"] == pytest.approx(-25.0, abs=1e-4)
+    assert curve["op1db_dbm"] == pytest.approx(-14.0, abs=1e-4)
     # the small-signal level once, then both sweeps in order of input power
-    assert curve["pin_dbm"] == pytest.approx(np.sort(np.concatenate([LEVELS, p1db.HIGH_DBM])), abs=1e-6)
-
-
-def test_third_sweep_gives_the_figure(tmp_path):
-    # compressed by 1 dB only at -2 + 1 / 0.5 = 0 dBm in, beyond the second sweep
-    high = np.concatenate([p1db.SMALL_DBM, p1db.HIGH_DBM])
-    higher = np.concatenate([p1db.SMALL_DBM, p1db.HIGHER_DBM])
-    folder = p1db_folder(tmp_path / "p1db", [(48, 36, knee(-2.0, 0.5), GAIN_DB - 1.0, high)])
-    write_tone(folder / "tone_48_36_higher.txt", tone_rows(higher, knee(-2.0, 0.5)))
-    curve, = datasheet.compression(folder)
-    assert curve["ip1db_dbm"] == pytest.approx(0.0, abs=1e-4)
-    assert curve["op1db_dbm"] == pytest.approx(GAIN_DB - 1.0, abs=1e-4)
-    assert curve["pin_dbm"].max() == pytest.approx(p1db.HIGHER_DBM.max(), abs=1e-6)
+    assert curve["pin_dbm"] == pytest.approx(np.sort(np.concatenate([LEVELS, p1db.LOW_DBM])), abs=1e-6)
 
 
 def test_figure_that_differs_from_the_bench_fails(tmp_path):

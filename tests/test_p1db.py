@@ -57,9 +57,11 @@ def test_worst_swing_and_base_current_in_both_orders(order):
     assert figures["ib_min_ua"] == pytest.approx(1.5e0)
 
 
-def test_short_sweep_asks_for_higher_levels():
+def test_a_sweep_short_of_compression_fails():
+    # 0.9 dB of compression at +1 dBm in, the top level
+    assert LEVELS[-1] == pytest.approx(1.0)
     with pytest.raises(p1db.NotCompressed):
-        p1db.state_figures(waveform(linear_from(-12.0, 0.3)), LEVELS)
+        p1db.state_figures(waveform(linear_from(-2.0, 0.3)), LEVELS)
 
 
 def test_early_compression_asks_for_lower_levels():
@@ -196,35 +198,47 @@ def test_amplitude_steps_follow_the_dwell_scale():
     assert long[1::2] == short[1::2]
 
 
-def test_run_sweeps_a_state_a_third_time_higher(monkeypatch):
+def test_run_sweeps_a_state_compressed_at_its_first_level_again_below(monkeypatch):
     calls = []
 
     def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
-        calls.append((tag, list(states), [float(level[-1]) for level in levels]))
+        calls.append((tag, list(states), [float(level[1]) for level in levels]))
         results = []
-        for state, level in zip(states, levels):
-            if state == (48, 36) and level[-1] < 0:
-                results.append(p1db.NotCompressed("short"))
+        for state in states:
+            if state == (48, 36) and tag == "":
+                results.append(p1db.CompressedAtFirst("early"))
             else:
-                results.append({"op1db_dbm": 1.0 if state == (48, 36) else 2.0, "ip1db_dbm": -10.0,
+                results.append({"op1db_dbm": -9.0 if state == (48, 36) else 2.0, "ip1db_dbm": -20.0,
                                 "gain_db": 11.0, "vce_peak_v": 1.5, "ib_min_ua": 3.0})
         return results
 
     monkeypatch.setattr(p1db, "sweep", fake_sweep)
     worst = p1db.run(None, report=lambda line: None, states=[(0, 0), (48, 36)])
-    assert [tag for tag, _, _ in calls] == ["", "_again", "_higher"]
-    assert calls[1][1] == [(48, 36)] and calls[2][1] == [(48, 36)]
-    assert calls[1][2][0] == p1db.HIGH_DBM[-1] and calls[2][2][0] == p1db.HIGHER_DBM[-1]
-    assert worst["op1db_dbm"] == 1.0
+    assert [tag for tag, _, _ in calls] == ["", "_again"]
+    assert calls[0][2] == [p1db.SWEEP_DBM[0]] * 2
+    assert calls[1][1] == [(48, 36)] and calls[1][2] == [p1db.LOW_DBM[0]]
+    assert worst["op1db_dbm"] == -9.0
 
 
-def test_run_fails_when_the_third_sweep_misses_too(monkeypatch):
+def test_a_state_short_at_the_top_level_fails_without_another_sweep(monkeypatch):
+    calls = []
+
     def fake_sweep(session, states, levels, tag="", dwell_scale=1, jobs=p1db.JOBS):
-        return [p1db.NotCompressed("short") for _ in states]
+        calls.append(tag)
+        return [p1db.NotCompressed("short") if state == (0, 0) else
+                {"op1db_dbm": 2.0, "ip1db_dbm": -10.0, "gain_db": 11.0, "vce_peak_v": 1.5, "ib_min_ua": 3.0}
+                for state in states]
 
     monkeypatch.setattr(p1db, "sweep", fake_sweep)
     with pytest.raises(p1db.NotCompressed):
-        p1db.run(None, report=lambda line: None, states=[(0, 0)])
+        p1db.run(None, report=lambda line: None, states=[(0, 0), (5, 66)])
+    assert calls == [""]
+
+
+def test_the_sweeps_overlap_by_two_levels_and_reach_plus_1_dbm():
+    assert np.diff(p1db.SWEEP_DBM) == pytest.approx(2.0) and np.diff(p1db.LOW_DBM) == pytest.approx(2.0)
+    assert p1db.SWEEP_DBM[-1] == pytest.approx(1.0)
+    assert list(p1db.LOW_DBM[-2:]) == pytest.approx(list(p1db.SWEEP_DBM[:2]))
 
 
 def test_run_judges_the_part_trimmed_at_final_test(monkeypatch):
