@@ -58,12 +58,14 @@ def supplies():
 # Tap voltages of every code, in place
 # ---------------------------------------------------------------------------
 
-HOLD = 100e-9
+HOLD = 150e-9
 EDGE = 100e-12
-# Taps are read in rising steps of eight codes, each held 100 ns, because a large code step
-# disturbs the whole string for a few hundred ns; a resistor string is linear, so the rest are
-# interpolated from the string itself.
-SETTLED_CODES = list(range(0, trim.CODES, 8)) + [trim.CODES - 1]
+# Taps are read in rising steps of sixteen codes, each held 150 ns: a code step disturbs the whole
+# string, whose current source recovers with a time constant of about 27 ns. At tt the read at
+# 142 ns after a step of 16 codes lies within 0.11 mV of the operating point at that code, where
+# the read at 95 ns after a step of 8 codes lay 0.29 mV short, and the run takes a quarter less
+# time. A resistor string is linear, so the rest are interpolated from the string itself.
+SETTLED_CODES = list(range(0, trim.CODES, 16)) + [trim.CODES - 1]
 # Then a shorter hold at each bit cleared from 127, two alternating patterns and each low bit
 # alone, where only the selection is checked: a swapped or stuck bit moves one of the reads by a
 # step or more from its string node. The order keeps every step under 44 codes.
@@ -201,7 +203,10 @@ def grid_deck(taps, vmid, rows=range(trim.CODES), out="grid.txt"):
     mismatch values as in the element. Its hybrid is terminated and left off the loads. The ports
     ride on the t1 source, so they add no DC at the loads.
     """
-    lines = [split_rtps(), "xrtps hin hiso n1 n2 m 0 hthru hcpl pa pb rtps_split", f"vt1 t1 0 dc {taps[0, 0]}", f"vt2 t2 0 dc {taps[1, 0]}", f"vm vm 0 dc {vmid}",
+    # The loads alone converge by plain Newton from any point, so each grid point skips the gmin
+    # stepping that the DAC decoders need: a row at tt gave the same S-parameters within 1e-10 in
+    # half the time.
+    lines = [".options noopiter=0", split_rtps(), "xrtps hin hiso n1 n2 m 0 hthru hcpl pa pb rtps_split", f"vt1 t1 0 dc {taps[0, 0]}", f"vt2 t2 0 dc {taps[1, 0]}", f"vm vm 0 dc {vmid}",
              f"rt1 t1 n1 {TAP_SOURCE}", f"rt2 t2 n2 {TAP_SOURCE}", f"rvm vm m {VMID_SOURCE}",
              f"xw1 n1 0 cparasitic c={NET_WIRE}", f"xw2 n2 0 cparasitic c={NET_WIRE}", f"xwm m 0 cparasitic c={NET_WIRE}",
              "rhin hin 0 50", "rhiso hiso 0 50", "rhthru hthru 0 50", "rhcpl hcpl 0 50",
