@@ -195,7 +195,7 @@ form as section 1.
      - ``function`` read wake-up at 50, 80 and 490 ns, so a part settling at 120 ns read
        490 ns and failed the 200 ns row.
      - minor
-     - Tone windows at 50 and 80 ns and every 10 ns from 100 to 200 ns after enable.
+     - Tone windows at 50 ns and every 20 ns from 100 to 200 ns after enable.
      - ``function`` at every corner and the tests of ``measure.settle_time``
 
 3 Review of the landed element

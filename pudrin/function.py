@@ -23,22 +23,22 @@ BITS = element.BITS
 # A wake run loads two entries, changes the state twice while disabled and enables at the first.
 # A step run is enabled from the start, and its first update steps from the codes that reset
 # leaves. Every state is read once, after its wake-up or its step. Each step run carries two
-# states, so that no run reads many more windows than another: a run costs about 8 s of
-# simulation a window, and the longest run sets the bench's time.
+# states, so that no run reads many more windows than another and the longest run sets the
+# bench's time.
 WAKE_RUNS = [(0, 16), (16, 0)]
 STEP_RUNS = [(4, 20), (8, 24), (12, 28)]
 ENABLE_AFTER = 100e-9
 STEP_ENABLE = 10e-9
-# Tone windows after enable at 50 ns, the stretch row's 50 ns, then at 80 ns and every 10 ns from
-# 100 to 200 ns, where the element wakes (110 to 170 ns with the tracking bias). After a step they
-# come every 10 ns from 20 to 60 ns, then at 80 and 120 ns: no step came within 1 dB and 3 degrees
-# by 10 ns, and on its final-test trim the slow_cold part's step from state 8 to 24 (C1 up by
-# about 50 codes) came within 3 degrees only at 80 ns. A settling time reads as the first window
-# from which every later one is within tolerance, so a state that settles between two windows
-# reads as the later one. A wake-up or step that is not within tolerance at its last window
-# fails the bench.
-WAKE_SERIES = np.concatenate([[50, 80], np.arange(100, 201, 10)]) * 1e-9
-SWITCH_SERIES = np.array([20, 30, 40, 50, 60, 80, 120]) * 1e-9
+# Tone windows after enable at 50 ns, the stretch row's 50 ns, then every 20 ns from 100 to 200 ns,
+# where the element wakes (110 to 170 ns with the tracking bias). After a step they come at 20, 40,
+# 60, 80 and 120 ns: no step came within 1 dB and 3 degrees by 10 ns, and on its final-test trim
+# the slow_cold part's step from state 8 to 24 (C1 up by about 50 codes) came within 3 degrees
+# only at 80 ns. A settling time reads as the first window from which every later one is within
+# tolerance, so a state that settles between two windows reads as the later one. The windows are
+# the bench's cost (about 9 s of one core each), and CI runs it at three corners beside the other
+# benches. A wake-up or step that is not within tolerance at its last window fails the bench.
+WAKE_SERIES = np.concatenate([[50], np.arange(100, 201, 20)]) * 1e-9
+SWITCH_SERIES = np.array([20, 40, 60, 80, 120]) * 1e-9
 WAKE_DWELL = 200e-9
 STEP_DWELL = 130e-9
 # a run stops just after its last read, without the ring-down

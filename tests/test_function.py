@@ -18,14 +18,14 @@ TABLE = {state: (state + 3, 100 - state) for state in function.STATES}
 # Runs
 # ---------------------------------------------------------------------------
 
-def test_wake_run_reads_at_50_and_80_ns_then_every_10_ns_from_100_to_200_ns_after_enable():
+def test_wake_run_reads_at_50_ns_then_every_20_ns_from_100_to_200_ns_after_enable():
     _, events, enable, series, stop = function.wake_plan(0, 16, TABLE)
     [(kind, state, strobe, starts)] = series
     assert (kind, state, strobe) == ("wake", 0, enable)
     # changed twice while disabled, enabled 100 ns after the second change
     assert events["update0"] < events["update1"] < enable
     assert enable == pytest.approx(events["update1"] + 100e-9)
-    assert np.allclose(starts - enable, [t * 1e-9 for t in (50, 80, *range(100, 201, 10))])
+    assert np.allclose(starts - enable, [t * 1e-9 for t in (50, 100, 120, 140, 160, 180, 200)])
     assert stop == pytest.approx(starts[-1] + function.WINDOW + function.STOP_AFTER)
 
 
@@ -35,7 +35,7 @@ def test_step_run_is_enabled_before_the_scan_and_reads_after_every_update():
     assert [(kind, state) for kind, state, _, _ in series] == [("switch", 4), ("switch", 20), ("switch", 12)]
     for k, (_, _, strobe, starts) in enumerate(series):
         assert strobe == events[f"update{k}"]
-        assert np.allclose(starts - strobe, [t * 1e-9 for t in (20, 30, 40, 50, 60, 80, 120)])
+        assert np.allclose(starts - strobe, [t * 1e-9 for t in (20, 40, 60, 80, 120)])
     for (_, _, _, starts), following in zip(series, series[1:]):
         assert starts[-1] + function.WINDOW <= following[2]
     assert stop == pytest.approx(series[-1][3][-1] + function.WINDOW + function.STOP_AFTER)

@@ -321,9 +321,9 @@ gate the element between TDD slots and change its state meanwhile.
 The `function` bench runs the whole circuit with its logic in ngspice, the RTL in Icarus through
 d_cosim, on the eight stepped states of the part's own final-test trim. Two runs each load two
 entries by scan, change the state twice while disabled and enable the element, and read a gated
-28 GHz tone at 50 and 80 ns and every 10 ns from 100 to 200 ns after enable. Three more runs
-are enabled from the start and step through two states each with `update`, with tone windows
-every 10 ns from 20 to 60 ns and at 80 and 120 ns after each strobe. Every read is compared with the
+28 GHz tone at 50 ns and every 20 ns from 100 to 200 ns after enable. Three more runs are
+enabled from the start and step through two states each with `update`, with tone windows at 20,
+40, 60, 80 and 120 ns after each strobe. Every read is compared with the
 small-signal S21 of its state at the frequency that the simulator's time steps carry, from an AC
 run in the same bench. The wake-up and the switching time are the first window from which every
 later one stays within 1 dB and 3 degrees of it, and the last window of every state must be
