@@ -34,17 +34,16 @@ and the datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit 597d356 of 2026-12-21 (8 cores, 19 minutes in all, the
+clean-clone run of `.ci/run` on commit dfcc08f of 2026-12-22 (8 cores, 17 minutes in all, the
 three configurations one after the other). Every figure of the element comes from the extracted
 core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
 and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
 those three leaves are not drawn; the last column says which view each figure comes from. The
 verdict of that run was SIGNOFF OPEN: every row is met but the output compression point at tt,
 which three recorded attempts left short and which `signoff/pending` holds with its figure
-(section 14 of the datasheet). The run before it, on commit a418dc6 without that pending row,
-gave the same figures but the settling time of one step at tt (60 ns there, 80 ns here, read
-from windows 20 ns apart past 60 ns). The datasheet, `doc/datasheet.md`, gives every
-figure with its conditions.
+(section 14 of the datasheet). The wake-up and the switching time are read from tone windows
+20 ns apart, so each is the first window at or after the settling. The datasheet,
+`doc/datasheet.md`, gives every figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -53,14 +52,14 @@ figure with its conditions.
 | Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74014 | dB | slow_cold | 0.73063 | 0.74014 | met on the schematic | extracted |
 | Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.73556 | dB | tt sample 2 | 0.71716 | 0.73556 | met on the schematic | extracted |
 | S21 in every state, extracted core | at least 3 | 6.8922 | dB | slow_cold | 6.8922 | 14.052 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -4.1252 | dBm | tt | -4.1252 | 1.7507 | missed on the schematic | extracted |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 | 170 | ns | fast_hot | 110 | 170 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | -4.0768 | dBm | tt | -4.0768 | 1.6994 | missed on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 | 180 | ns | fast_hot | 120 | 180 | met on the schematic | extracted |
 | Enabled supply current | at most 15 | 11.103 | mA | tt | 11.103 | 11.103 | met on the schematic | extracted |
 | Power-down supply current | at most 10 | 1.0927 | uA | fast_hot | 1.0927 | 1.0927 | met on the schematic | extracted |
-| Wake-up within 50 ns | at most 50 | 170 | ns | fast_hot | 110 | 170 | missed on the schematic (stretch) | extracted |
+| Wake-up within 50 ns | at most 50 | 180 | ns | fast_hot | 120 | 180 | missed on the schematic (stretch) | extracted |
 | S11 in every state after extraction | at most -10 | -14.1 | dB | slow_cold | -15.205 | -14.1 | met on the schematic (stretch) | extracted |
-| RMS phase error with the nominal table, before trim | no limit | 0.47172 | deg | tt | 0.47172 | 7.2887 | measured on the schematic (stretch) | extracted |
-| Gain spread with the nominal table, before trim | no limit | 0.73645 | dB | tt | 0.73645 | 1.5928 | measured on the schematic (stretch) | extracted |
+| RMS phase error with the nominal table, before trim | no limit | 0.47173 | deg | tt | 0.47173 | 7.2881 | measured on the schematic (stretch) | extracted |
+| Gain spread with the nominal table, before trim | no limit | 0.73599 | dB | tt | 0.73599 | 1.5924 | measured on the schematic (stretch) | extracted |
 | Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
@@ -74,7 +73,7 @@ figure with its conditions.
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 3.7432 | ns | tt | 3.7432 | 3.7432 | met | routed logic |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.0683 | ns | tt | 0.0683 | 0.0683 | met | routed logic |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
-| RMS phase error over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 3 | 1.7245 | deg | fast_hot | 0.76424 | 1.7245 | met on the schematic | extracted |
+| RMS phase error over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 3 | 1.7245 | deg | fast_hot | 0.76361 | 1.7245 | met on the schematic | extracted |
 | Gain spread over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 1 | 0.90127 | dB | slow_cold | 0.87895 | 0.90127 | met on the schematic | extracted |
 | S21 in every state, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at least 3 | 6.5976 | dB | slow_cold | 6.5976 | 13.667 | met on the schematic | extracted |
 | Largest phase change of a state for 10 mV more supply, trimmed at 27 C and 1.2 V | at most 0.5 | 0.36767 | deg | slow_cold | 0.31339 | 0.36767 | met on the schematic | extracted |

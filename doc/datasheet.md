@@ -94,7 +94,7 @@ samples with fixed seeds at typical. The corners are listed below.
 
 ## 5 Electrical characteristics
 
-The figures below come from the clean-clone run of `.ci/run` on commit 597d356 of 2026-12-21,
+The figures below come from the clean-clone run of `.ci/run` on commit dfcc08f of 2026-12-22,
 which ended in SIGNOFF OPEN: every row is met but the output compression point, listed in
 `signoff/pending` (section 14). Every figure of the element was simulated with the drawn core
 extracted (`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and with the
@@ -114,12 +114,12 @@ column "Worst" gives the worst corner or sample, and the limits are the specific
 | Gain spread, one trim | within 1 dB | 0.90 dB | slow_cold | 0.88 to 0.90 | extracted |
 | S21 in every state, one trim | at least 3 dB | 6.60 dB | slow_cold | 6.60 to 13.67 | extracted |
 | Phase change of a state for 10 mV more supply, one trim | at most 0.5 deg | 0.37 deg | slow_cold | 0.31 to 0.37 | extracted |
-| Output 1 dB compression, three judged states | at least -3 dBm | -4.13 dBm | tt | -4.13 to 1.75, missed | extracted |
-| Enable to output within 1 dB and 3 deg | at most 200 ns | 170 ns | fast_hot | 110 to 170 | extracted |
+| Output 1 dB compression, three judged states | at least -3 dBm | -4.08 dBm | tt | -4.08 to 1.70, missed | extracted |
+| Enable to output within 1 dB and 3 deg | at most 200 ns | 180 ns | fast_hot | 120 to 180 | extracted |
 | Update to output within 1 dB and 3 deg of the new state | at most 200 ns | 80 ns | tt, slow_cold | 60 to 80 | extracted |
 | Enabled supply current | at most 15 mA | 11.10 mA | tt | | extracted |
 | Power-down supply current | at most 10 uA | 1.09 uA | fast_hot | | extracted |
-| Wake-up (stretch) | at most 50 ns | 170 ns | fast_hot | 110 to 170, missed | extracted |
+| Wake-up (stretch) | at most 50 ns | 180 ns | fast_hot | 120 to 180, missed | extracted |
 | S11 in every state (stretch) | at most -10 dB | -14.10 dB | slow_cold | -15.21 to -14.10 | extracted |
 | Stepped states applied by the whole circuit with its logic | 8 of 8 | 8 | every corner | | extracted |
 | Edwards-Sinsky mu, 0.1 to 100 GHz | at least 1 | 1.057 | slow_cold | 1.057 to 1.068 | extracted |
@@ -176,7 +176,7 @@ drop, and each DAC string hangs from vss on a current from the bias, so the Vgs 
 widens with its transition, about 0.85 times at -40 C and 1.15 times at 85 C, and moves little
 with vdd. The `hold` bench trims each corner's process at 27 C and 1.2 V, applies the table at the
 corner's own temperature and supply, and again with vdd 10 mV higher. Its figures are given below
-(clean-clone run of commit 597d356, extracted core with dac7, bias and vmid on their schematics).
+(clean-clone run of commit dfcc08f, extracted core with dac7, bias and vmid on their schematics).
 
 | Corner | RMS phase error | Gain spread | S21 min | Supply pushing |
 |---|---|---|---|---|
@@ -203,7 +203,7 @@ gain spread and 0.56 degrees per 10 mV of pushing (section 14).
 ## 7 Phase states
 
 The trimmed states at 28 GHz at each corner are plotted below and listed in the table that
-follows, from the element bench of the clean-clone run of 597d356 (extracted core). The lag is the
+follows, from the element bench of the clean-clone run of dfcc08f (extracted core). The lag is the
 phase of state 0 less that of the state, and each corner takes its own pairs.
 
 ![States at 28 GHz](states_28ghz.png)
@@ -249,7 +249,7 @@ The element holds its trim only near 28 GHz. The L1-C2 series resonance that giv
 360 degrees also gives each state its own phase slope, so a state table trimmed at 28 GHz keeps
 the rms phase error within 3 degrees only from 27.75 to 28.25 GHz. The plot below is the 32
 trimmed states at tt on transistors, from the Touchstone files of the element bench (S11, S21,
-S12 and S22 from 24 to 32 GHz, clean-clone run of 597d356, extracted core).
+S12 and S22 from 24 to 32 GHz, clean-clone run of dfcc08f, extracted core).
 
 ![States over the band at tt](states_band_tt.png)
 
@@ -279,28 +279,28 @@ Outside 28.00 to 28.25 GHz the states miss the rms phase error and gain spread r
 The output 1 dB compression point is read from a stepped 28 GHz tone on transistors. At each
 corner the p1db bench trims that corner's process at final test (27 C, 1.2 V) and judges three
 of the part's trimmed states: the states of least and greatest gain at the corner, and the state
-whose phase moves fastest with the tap voltages. The figures below come from the clean-clone run
-of 597d356 (extracted core), and the peak collector voltage of Q2 is read at the compression
-point.
+whose phase moves fastest with the tap voltages. Each state is swept once in steps of 2 dB from
+-21 to +1 dBm in. The figures below come from the clean-clone run of dfcc08f (extracted core),
+and the peak collector voltage of Q2 is read at the compression point.
 
 | Corner | State (C1, C2) | Judged for | Gain (dB) | OP1dB (dBm) | Peak Vce of Q2 (V) |
 |---|---|---|---|---|---|
-| tt | (58, 69) | least gain | 10.10 | -2.70 | 1.437 |
-| tt | (52, 74) | greatest gain | 11.47 | -4.13 | 1.399 |
-| tt | (64, 64) | steepest phase | 10.62 | 3.78 | 1.770 |
-| slow_cold | (44, 35) | least gain | 6.57 | 5.51 | 1.934 |
-| slow_cold | (3, 58) | greatest gain | 8.54 | -2.46 | 1.383 |
-| slow_cold | (60, 60) | steepest phase | 6.70 | 4.16 | 1.766 |
-| fast_hot | (66, 66) | least gain | 13.54 | 3.19 | 1.780 |
-| fast_hot | (10, 57) | greatest gain | 15.53 | 1.75 | 1.686 |
-| fast_hot | (67, 64) | steepest phase | 13.61 | 4.64 | 1.889 |
+| tt | (58, 69) | least gain | 10.10 | -2.72 | 1.437 |
+| tt | (52, 74) | greatest gain | 11.47 | -4.08 | 1.400 |
+| tt | (64, 64) | steepest phase | 10.62 | 3.67 | 1.763 |
+| slow_cold | (44, 35) | least gain | 6.57 | 5.54 | 1.938 |
+| slow_cold | (3, 58) | greatest gain | 8.54 | -2.37 | 1.386 |
+| slow_cold | (60, 60) | steepest phase | 6.70 | 3.99 | 1.751 |
+| fast_hot | (66, 66) | least gain | 13.54 | 3.25 | 1.782 |
+| fast_hot | (10, 57) | greatest gain | 15.53 | 1.70 | 1.685 |
+| fast_hot | (67, 64) | steepest phase | 13.61 | 4.61 | 1.887 |
 
 The row of -3 dBm is missed at tt, in the state (52, 74). There the loads compress first: a
 varactor biased near the foot of its C(V) sees its capacitance averaged over the curvature of
 C(V) as the swing grows, and the state's gain falls at -14.6 dBm in. In other states, such as
 (64, 64) and (44, 35), the curvature has the other sign, the loads' gain rises as the driver
 compresses, and 1 dB of compression comes only at +4 to +5.5 dBm out, where Q2 peaks at up to
-1.934 V. The bench judges three states, and the others can lie further into compression. A
+1.938 V. The bench judges three states, and the others can lie further into compression. A
 scratch run of the same sweep over all 32 trimmed states at tt (design notes, section 7) read the
 least OP1dB at -5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V
 in (49, 28). The bench holds each level for 0.4
@@ -327,18 +327,18 @@ enabled from the start and step through two states each with `update`, with tone
 small-signal S21 of its state at the frequency that the simulator's time steps carry, from an AC
 run in the same bench. The wake-up and the switching time are the first window from which every
 later one stays within 1 dB and 3 degrees of it, and the last window of every state must be
-within that tolerance. The figures are given below (clean-clone run of 597d356).
+within that tolerance. The figures are given below (clean-clone run of dfcc08f).
 
 | Corner | Wake-up to state 0, 16 (ns) | Slowest step (ns) | Stepped states within 1 dB and 3 deg |
 |---|---|---|---|
-| tt | 110, 100 | 80 (to state 24) | 8 of 8 |
-| slow_cold | 120, 140 | 80 (to state 24) | 8 of 8 |
-| fast_hot | 110, 170 | 60 (to state 24) | 8 of 8 |
+| tt | 120, 100 | 80 (to state 28) | 8 of 8 |
+| slow_cold | 120, 140 | 80 (to states 24 and 28) | 8 of 8 |
+| fast_hot | 120, 180 | 60 (to states 24, 12 and 28) | 8 of 8 |
 
 The wake-up is set by the bias core, which settles slowly at its 25 uA a branch, and by the tap
 currents that it feeds (design notes, section 7), so the 50 ns stretch row is missed. The step
-from state 8 to state 24 at slow_cold moves C1 from code 14 to 63 and settles last, 2.0 degrees
-from its final value at 80 ns.
+from state 8 to state 24 at slow_cold moves C1 from code 14 to 63 and is still 5.5 degrees from
+its final value at 60 ns and 2.1 degrees at 80 ns.
 
 ## 11 Control logic
 
@@ -435,8 +435,8 @@ The items below stay open. `signoff/pending` lists the first three and the leave
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Output 1 dB compression | -4.13 dBm at tt in the trimmed state (52, 74), -2.46 dBm at slow_cold, +1.75 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
-| Peak Vce of Q2 at P1dB | 1.934 V at slow_cold in the state (44, 35), 1.889 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Output 1 dB compression | -4.08 dBm at tt in the trimmed state (52, 74), -2.37 dBm at slow_cold, +1.70 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
+| Peak Vce of Q2 at P1dB | 1.938 V at slow_cold in the state (44, 35), 1.887 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
 | Hold at ff_hot_low | 1.01 dB of gain spread, 0.56 deg / 10 mV of pushing | A crossing outside the sign-off corners (ff, 1.14 V, 85 C, bcs passives and HBT), from `make crossings` on commit a794de3. Both rows are met at fast_hot |
 | Drawn dac7, vmid and bias | schematic | Their locked rows (DNL, vmid wake-up, bias-loop margin) wait for their layouts |
 | Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
