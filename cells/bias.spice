@@ -15,16 +15,21 @@ xmpi   enb  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmni   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ minimum logic
 
 * beta-multiplier core
+* The pg branch carries twice the core current, through the two diodes xmp2 and xmp3, so each
+* diode carries what xmp1 does. Most of the 4 pF on pg is xmpo1's gate, and the doubled diode
+* conductance halves the settling of the core after enable. iv comes within 1 % in 93 to
+* 149 ns over the corners, against 192 to 236 ns with one diode.
 xmp1   n1   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ 25 uA branch, L 1 um for mirror accuracy
 xmp2   pg   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ matches xmp1
+xmp3   pg   pg   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u               $ second pg diode, as xmp2
 xmn1   n1   n1   vss  vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u             $ wide for near weak inversion, current close to PTAT
-xmn2   d2   n1   s2   vss  sg13_lv_nmos w=80u l=0.5u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u          $ K = 4
-xrs    s2   vss  vss  rppd w=1u l=7.5u                                                                    $ 2.0 kohm sets 25 uA at tt
+xmn2   d2   n1   s2   vss  sg13_lv_nmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.56u pd=170.88u       $ K = 4 at twice xmn1's current
+xrs    s2   vss  vss  rppd w=2u l=7.5u                                                                    $ 1.0 kohm sets 25 uA a diode at tt
 
 * cascode of xmn2
 * Without it xmn2's drain follows vdd and its DIBL moves the core current 0.56 % per 10 mV;
 * with it 0.16 %, which the varactor taps and stage 1 both see.
-xmnc2  pg   vb   d2   vss  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u             $ wide, holds d2 near 0.2 V
+xmnc2  pg   vb   d2   vss  sg13_lv_nmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u              $ wide, holds d2 near 0.2 V
 xmpb   vb   pg   vdd  vdd  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ 6 uA for the cascode gate
 xmnb   vb   vb   vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ narrow and long, one Vdsat above xmnc2's Vgs
 
