@@ -164,13 +164,16 @@ def deck(collector, name, voltage, current):
         f"wrdata {name}.txt {node_a} {node_b} i(v.xbias.vtian)", ".endc"])
 
 
-def run(session, report=print):
+def run(session, report=print, driver_schematic=False):
+    """The loop of the bias in the netlist; driver_schematic takes drv_core from cells/ when the
+    netlist holds the bias alone."""
     text, collector = splice(session.netlist.read_text())
     spliced = session.path("bias_probe.spice")
     spliced.write_text(text)
+    parents = (["cells/drv_core.spice"] if driver_schematic else []) + ["cells/driver.spice"]
     probed = Session(session.folder, session.header, spliced, session.vdd, session.minutes)
-    probed.run_together([("loop_v", deck(collector, "loop_v", 1, 0), ["cells/driver.spice"]),
-                         ("loop_i", deck(collector, "loop_i", 0, 1), ["cells/driver.spice"])])
+    probed.run_together([("loop_v", deck(collector, "loop_v", 1, 0), parents),
+                         ("loop_i", deck(collector, "loop_i", 0, 1), parents)])
 
     def complex_rows(name):
         rows = read_rows(session.path(f"{name}.txt"), 7)
@@ -189,9 +192,13 @@ def run(session, report=print):
 
 
 def main(argv=None):
-    args = kit.bench_parser("Phase margin of the VBE/R loop of the bias").parse_args(argv)
+    parser = kit.bench_parser("Phase margin of the VBE/R loop of the bias")
+    parser.add_argument("--driver-schematic", action="store_true",
+                        help="the netlist holds the bias alone; take the driver's transistors from their schematic")
+    args = parser.parse_args(argv)
+    leaves = [CELL] if args.driver_schematic else LEAVES
     try:
-        run(kit.bench_session(args, leaves=LEAVES))
+        run(kit.bench_session(args, leaves=leaves), driver_schematic=args.driver_schematic)
     except (SimulationError, measure.MeasureError) as failure:
         print(f"bias_loop failed: {failure}", file=sys.stderr)
         return 1

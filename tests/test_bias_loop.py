@@ -197,3 +197,97 @@ def test_splice_fails_without_the_cell():
         bias_loop.splice(CELL.replace("bias", "nokit_bias"))
     with pytest.raises(bias_loop.LoopError, match="no .ends"):
         bias_loop.splice(CELL.replace(".ends bias", ""))
+
+
+MAGIC_CELL = """* bias, extracted by Magic
+.subckt bias en i1 i2 it1 it2 iv vdd vss
+X3 y pg vdd vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=1u pre_layout=0
+Xqb y x eb vss npn13g2 nx=1
+X7 pc y sn vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=2u pre_layout=0
+X8 sn se vss rppd l=20u w=0.5u b=0
+Cw1 y vss 1.2e-15
+.ends bias
+"""
+
+
+def test_splice_of_an_extracted_cell():
+    text, collector = bias_loop.splice(MAGIC_CELL)
+    assert collector == "y"
+    assert "X7 pc tian_b sn vss sg13_lv_nmos" in text
+    assert "X3 y pg vdd vdd" in text and "Cw1 y vss 1.2e-15" in text
+
+
+# ---------------------------------------------------------------------------
+# Bench on the bias alone
+# ---------------------------------------------------------------------------
+
+SOURCE, LOAD = 5e3, 2e3
+
+
+class FakeSession:
+    def __init__(self, folder):
+        self.folder, self.header, self.vdd, self.minutes = folder, folder / "header.spice", 1.2, 15
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(MAGIC_CELL)
+
+    def path(self, name):
+        return self.folder / name
+
+
+class ProbedSession:
+    """Writes both probe runs of a known loop where ngspice would."""
+    decks = []
+
+    def __init__(self, folder, header, netlist, vdd, minutes):
+        self.folder = folder
+
+    def run_together(self, decks):
+        ProbedSession.decks = decks
+        gain = two_pole(FREQ, 1000, 1e4, 1e7)
+        voltage, current = probe_runs(gain, SOURCE + 0 * FREQ, LOAD + 0 * FREQ)
+        one = np.ones_like(FREQ)
+
+        def columns(*values):
+            return np.column_stack([FREQ] + [part for value in values for part in (value.real, value.imag)])
+
+        np.savetxt(self.folder / "loop_v.txt", columns(voltage[:, 1], voltage[:, 2], one))
+        np.savetxt(self.folder / "loop_i.txt", columns(one, one, -current[:, 1]))
+        return ["", ""]
+
+
+@pytest.mark.parametrize("driver_schematic, parents", [
+    (True, ["cells/drv_core.spice", "cells/driver.spice"]),
+    (False, ["cells/driver.spice"])])
+def test_bench_reads_the_known_margin(tmp_path, monkeypatch, driver_schematic, parents):
+    monkeypatch.setattr(bias_loop, "Session", ProbedSession)
+    figures = bias_loop.run(FakeSession(tmp_path), report=lambda line: None, driver_schematic=driver_schematic)
+    margin, unity = exact_margin(lambda f: two_pole(f, 1000 * LOAD / (LOAD + SOURCE), 1e4, 1e7))
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["unity_gain_hz"] == pytest.approx(unity, rel=0.03)
+    assert [deck[2] for deck in ProbedSession.decks] == [parents, parents]
+    assert "tian_b" in (tmp_path / "bias_probe.spice").read_text()
+
+
+def test_driver_schematic_runs_the_bias_alone(tmp_path, monkeypatch):
+    seen = {}
+
+    def session(args, leaves):
+        seen["leaves"] = leaves
+        return FakeSession(tmp_path)
+
+    monkeypatch.setattr(bias_loop.kit, "bench_session", session)
+    monkeypatch.setattr(bias_loop, "Session", ProbedSession)
+    assert bias_loop.main(["--driver-schematic"]) == 0
+    assert seen["leaves"] == ["bias"]
+    assert ProbedSession.decks[0][2][0] == "cells/drv_core.spice"
+
+
+def test_missing_probe_run_fails(tmp_path, monkeypatch, capsys):
+    class Silent(ProbedSession):
+        def run_together(self, decks):
+            return ["", ""]
+
+    monkeypatch.setattr(bias_loop.kit, "bench_session", lambda args, leaves: FakeSession(tmp_path))
+    monkeypatch.setattr(bias_loop, "Session", Silent)
+    assert bias_loop.main(["--driver-schematic"]) == 1
+    assert "wrote no" in capsys.readouterr().err
