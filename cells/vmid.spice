@@ -5,6 +5,8 @@
 * follows the varactors' threshold over process and temperature, and the rppd drop adds the
 * PTAT part, so vmid minus a tap (the string's own PTAT drop) tracks the varactor's C(V).
 * Neither term depends on vdd. The current comes from bias (port iv) on the vmid net itself.
+* The replica is drawn as ten of the kit's rfnmos units and simulated without the RF mode,
+* because it carries DC only, and its Vgs at 20 uA is the same in both modes.
 
 .subckt vmid en vmid vdd vss
 
