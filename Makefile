@@ -59,13 +59,16 @@ plots: gds
 datasheet-plots: venv
 	$(PYTHON) doc/plot_datasheet.py
 
-# pi_core as signed off: Magic's extraction with each varactor unit's fingers merged
+# pi_core as signed off: Magic's extraction with each varactor unit's fingers merged; bias and
+# vmid with each group of parallel fingers merged into one instance
 extract: gds venv
 	signoff extract signoff/pi_core.toml pi_core -D merged=
 	signoff extract signoff/drv_core.toml drv_core
-	signoff extract signoff/bias.toml bias
-	signoff extract signoff/vmid.toml vmid
+	signoff extract signoff/bias.toml bias -D merged=
+	signoff extract signoff/vmid.toml vmid -D merged=
 	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
+	$(PYTHON) -m pudrin.merge_parallel build/extracted/bias.spice build/rf/bias.spice
+	$(PYTHON) -m pudrin.merge_parallel build/extracted/vmid.spice build/rf/vmid.spice
 
 # pudrin_ctrl through the stock OpenROAD flow, timed at slow and fast
 flow: venv

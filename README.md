@@ -102,25 +102,34 @@ specification's ranges are in `doc/crossings.md`.
 
 ## Layout
 
-The core is drawn by two klayout.db scripts from the kit's PCells, and the GDS is built in CI.
+Four leaves are drawn by klayout.db scripts from the kit's PCells, and the GDS is built in CI.
 `pi_core` (90.0 x 70.7 um) holds C1 and C2 as two rows of 9 rfnmos units each, mirrored about
 their RF strap, the two 40 um RF-return MIMs above them, the tap returns below and Cs at the
 right edge, where L1 attaches. It is one cell that both loads instance, so the two loads
 match. `drv_core` (42.6 x 7.1 um) is one row QR1, Q1, Q2, QR2, each reference beside its
-amplifier device. The pictures below are written by `doc/plot_layout.py` from the GDS.
+amplifier device. `bias` (72.8 x 70.2 um) places its matched groups with a dummy at both ends:
+the beta multiplier's pair and its mirror, the loop mirror and the VBE/R copies in common
+centroid, and the tuning and output copies interdigitated. `vmid` (38.2 x 12.0 um) holds its ten
+replica units in two rows with dummies at the ends, beside its rppd resistor of four strips
+between two dummy strips. The pictures below are written by `doc/plot_layout.py` from the GDS.
 
 ![pi_core](doc/pi_core.png)
 
 ![drv_core](doc/drv_core.png)
+
+![bias](doc/bias.png)
+
+![vmid](doc/vmid.png)
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
 Verilog 13, OpenVAF, KLayout with its Python module, Yosys, OpenROAD with the OpenROAD flow scripts
 (`FLOW_HOME`, by default `/opt/orfs/flow`) and Python 3.11 with numpy, scipy, scikit-rf and
-matplotlib. There are three configurations:
-`signoff/pudrin.toml` judges every row of the element, and `signoff/pi_core.toml` and
-`signoff/drv_core.toml` judge the two drawn leaves alone (DRC, LVS, extraction and one row each).
+matplotlib. There are five configurations:
+`signoff/pudrin.toml` judges every row of the element, and `signoff/pi_core.toml`,
+`signoff/drv_core.toml`, `signoff/bias.toml` and `signoff/vmid.toml` judge the four drawn leaves
+alone (DRC, LVS, extraction and one row each).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. A row of
 `signoff/pending` keyed `NAME:CHECK:ITEM` turns that check's failure into SIGNOFF OPEN. A row with
 no colon is a part or a figure of the plan that is not built or not met yet; the tool does not
@@ -134,7 +143,7 @@ Two commands do all set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make run` | The element at typical through `signoff sim`: tap sweep, the 128 x 128 load grid, the trim, and the 32 states printed and written as Touchstone files (S11, S21, S12 and S22 from 24 to 32 GHz) in `build/run/spec/element/tt/`, with one progress line a step |
-| `make test` | Draws both leaves (`make gds`) and extracts them (`make extract`), runs pytest, then `signoff run` whole on the three configurations, then prints the list of open items |
+| `make test` | Draws the leaves (`make gds`) and extracts them (`make extract`), runs pytest, then `signoff run` whole on the five configurations, then prints the list of open items |
 
 `.ci/run` installs what the project uses (a Python venv from `requirements.txt`), checks the tools
 above and calls `make test`.
@@ -144,7 +153,7 @@ Two more targets are run by hand, outside CI, and their results are committed.
 |---|---|
 | `make nominal COMMIT=<hash>` | Runs the element at typical and writes `pudrin/nominal_table.csv`, the nominal code table that the figures before trim and the model use |
 | `make crossings COMMIT=<hash>` | Runs the shortest bench of every block at the crossings of the specification's ranges and writes `doc/crossings.md` |
-| `make plots` | Draws both leaves and writes their pictures `doc/pi_core.png` and `doc/drv_core.png` |
+| `make plots` | Draws the leaves and writes their pictures `doc/pi_core.png`, `doc/drv_core.png`, `doc/bias.png` and `doc/vmid.png` |
 | `make datasheet-plots` | Writes the datasheet's plots of the states, the band and the compression from the last `signoff run signoff/pudrin.toml` |
 | `make sweep COMMIT=<hash>` | Builds the model at typical and runs the 32 states from 26 to 30 GHz on it, into `doc/sweep.md` and `doc/sweep.png` |
 | `make flow` | Runs `pudrin_ctrl` through the stock OpenROAD flow into `build/flow` and times it at slow and fast |
@@ -154,12 +163,12 @@ Two more targets are run by hand, outside CI, and their results are committed.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: the leaves `pi_core`, `drv_core`, `dac7`, `bias`, `vmid`, the parents `pi_load`, `rtps`, `driver`, `pudrin`, and the lumped `ind_q15` and `hybrid` |
-| `layout/` | One klayout.db script a drawn leaf, `pi_core.py` and `drv_core.py`, run by `make gds` into `build/gds/` |
+| `layout/` | One klayout.db script a drawn leaf, `pi_core.py`, `drv_core.py`, `bias.py` and `vmid.py`, run by `make gds` into `build/gds/` |
 | `rtl/` | `pudrin_ctrl.sv`, the phase table and its scan loader with read-back |
 | `model/` | `pudrin.va`, the Verilog-A model of the element, compiled by OpenVAF |
 | `flow/` | The OpenROAD flow's design configuration, constraints and timing script of `pudrin_ctrl` |
 | `benches/` | Plain ngspice decks `varactor`, `idd`, `startup`, `stability`, the element netlist with its code sources, and the SystemVerilog testbenches of the logic |
-| `pudrin/` | Trim, the Pi-load equations, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers, the model's sweep, the datasheet curves, a part's trim at the final-test condition, and the command benches `element`, `hold`, `function`, `p1db`, `bias_loop`, `rtps`, `driver_p1db`, `model`, `logic`, `flow` |
-| `signoff/` | The three configurations, their locked limits and the open items |
-| `tests/` | pytest tests of the trim, the Pi-load equations, the measurements, the tap reads, the Touchstone files, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge, the extracted pi_core's unit, the driver's compression bench, the model's reductions, the sweep, the logic and flow benches' readers and the datasheet curves, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `pudrin/` | Trim, the Pi-load equations, measurements, load sizing, scan stimulus, the nominal table and its generator, the crossings runner, the merge of the extracted varactor fingers and of the parallel fingers of the drawn bias and vmid, the model's sweep, the datasheet curves, a part's trim at the final-test condition, and the command benches `element`, `hold`, `function`, `p1db`, `bias_loop`, `vmid_wake`, `rtps`, `driver_p1db`, `model`, `logic`, `flow` |
+| `signoff/` | The five configurations, their locked limits and the open items |
+| `tests/` | pytest tests of the trim, the Pi-load equations, the measurements, the tap reads, the Touchstone files, the sizing, the scan stimulus, the probe splice, the crossings, the varactor finger merge and the parallel finger merge, the vmid wake-up and bias loop readers, the extracted pi_core's unit, the driver's compression bench, the model's reductions, the sweep, the logic and flow benches' readers and the datasheet curves, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, design notes, the review table, the crossings, the sweep, the run times, and the plots with their scripts |

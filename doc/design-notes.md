@@ -696,3 +696,42 @@ design jobs started at nice 19, and function at fast_hot, p1db at fast_hot and t
 their 15 minutes. With the kernel's automatic grouping of processes by session, nice ranks
 processes only within a session, so the jobs took an equal share of the cores. The runs of
 dfcc08f were made with the other sessions' groups at nice 19 (`/proc/PID/autogroup`).
+
+## 8 Every leaf drawn
+
+**vmid woke too slowly behind the bias core.** With vmid alone on both Pi loads and iv replayed
+from the schematic bias, vmid came within 2 mV of its final value 213 ns after enable at tt,
+244 ns at slow_cold and 259 ns at fast_hot, against 200 ns (`vmid_wake` design runs, vmid on its
+schematic). Cause: vmid moves about 0.84 mV per uA of iv (xrx plus the replica's 1/gm), and iv
+took 192 to 236 ns to come within 1 % of its final value. iv follows the core, whose pg node
+carries about 4 pF of mirror gates, two thirds of them xmpo1's, behind one 8 um diode, and
+settled with a time constant of 45 to 55 ns. Holding the cascode gate ideal cut iv's settling
+only to 160 to 192 ns, and taking xmpo1's gate off pg cut it to 73 and 92 ns at tt and fast_hot
+(design decks). Fix: xmpo1 belongs to the driver and stays, and the pg branch runs at twice the
+core current through a second diode, xmp3, with xmn2, xmnc2 and xrs scaled to match. Every diode
+and copy carries what it did, and the conductance at pg doubles. iv now settles in 93 to 149 ns,
+and vmid in 124 to 159 ns on its schematic and 123 to 158 ns extracted. The element at tt reads
+0.48 degrees rms and 0.74 dB of spread (`signoff sim` of the element bench at tt).
+
+**The drawn bias lost loop margin to the wiring on x.** In the first floorplan the loop mirror
+sat two rows below the top and xqb in the bottom NMOS row. x ran the height of the cell with
+19 fF, and the extracted bias read 52.7 degrees at fast_hot against 61.0 on the schematic. x is
+xqb's base on the 34 kohm of xrc: 20 fF on x costs 10.5 degrees at fast_hot, while 20 fF on y,
+pc, no or eb costs at most 0.5 degrees (design decks on the schematic). Fix: the loop mirror,
+xmnc and xqb sit at the bottom right beside the x end of xrc. x now carries 6.3 fF, and the drawn
+bias reads 57.6 degrees at fast_hot.
+
+**Resistor vss ends shorted x in the first draw.** The vss stubs of the outer resistor columns
+crossed the inner column at the height of xrc's x end, and LVS reported x joined to vss. Fix:
+each resistor column starts 2 um above the last, so the stubs pass beside resistor bodies, not
+their ends.
+
+**The drawn bias and vmid slowed every transient of the element by half.** Magic writes every
+finger and dummy as an instance: 254 MOS in the bias and 33 in vmid, against 45 and 4 in the
+schematics. A stepped tone of the whole element (one state, six levels, tt) took 59.5 s with
+those extractions against 43.6 s on the schematics, which would have put the heavy runs of CI
+back over 10 minutes. Fix: `make extract` merges each group of parallel fingers (same model,
+width, length, gate, bulk and drain-source pair) into one instance of ng fingers with the
+group's total width and junction areas, and drops the dummies whose four terminals sit on one
+net; the wiring capacitors stay as extracted. The same tone took 44.2 s and read within 0.01 dB
+of the unmerged extraction at every level. Both leaves are signed off on the merged netlists.
