@@ -735,3 +735,15 @@ width, length, gate, bulk and drain-source pair) into one instance of ng fingers
 group's total width and junction areas, and drops the dummies whose four terminals sit on one
 net; the wiring capacitors stay as extracted. The same tone took 44.2 s and read within 0.01 dB
 of the unmerged extraction at every level. Both leaves are signed off on the merged netlists.
+
+**The element found no operating point at slow_cold on the drawn bias.** The clean-clone run of
+32ce3a4 gave the element the drawn bias and vmid, each merged as above. At slow_cold the element
+bench's tap run and three of the four p1db gain runs failed their operating point (dynamic and
+true gmin stepping, source stepping and the transient op, on Q2), while every other run passed.
+Scratch runs of the whole element at slow_cold at six code pairs converged with the bias on its
+schematic and on its unmerged extraction, and failed at one of two pairs with the merged bias,
+also with its one-net dummies kept as groups; with the dummies kept as extracted it converged.
+The operating point of the bias at -40 C in the slow process lies close to the edge of what
+ngspice's stepping finds, and the netlist's order of devices decides it. The element keeps the
+bias on its schematic for now, the drawn bias is signed off alone (`signoff/bias.toml`), and the
+item stays in `signoff/pending`.
