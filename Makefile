@@ -53,7 +53,7 @@ build/gds/%.gds: layout/%.py
 
 # pictures of the drawn leaves in doc/, from the GDS just built
 plots: gds
-	$(PYTHON_EXE) doc/plot_layout.py pi_core drv_core
+	$(PYTHON_EXE) doc/plot_layout.py pi_core drv_core dac7
 
 # datasheet plots in doc/ from the run folders that signoff run signoff/pudrin.toml leaves
 datasheet-plots: venv
@@ -63,6 +63,7 @@ datasheet-plots: venv
 extract: gds venv
 	signoff extract signoff/pi_core.toml pi_core -D merged=
 	signoff extract signoff/drv_core.toml drv_core
+	signoff extract signoff/dac7.toml dac7
 	$(PYTHON) -m pudrin.merge_fingers build/extracted/pi_core.spice cells/pi_core.spice build/rf/pi_core.spice
 
 # pudrin_ctrl through the stock OpenROAD flow, timed at slow and fast
@@ -77,7 +78,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, the drawn leaves first; all are run before the verdict
-CONFIGS := signoff/pi_core.toml signoff/drv_core.toml signoff/pudrin.toml
+CONFIGS := signoff/pi_core.toml signoff/drv_core.toml signoff/dac7.toml signoff/pudrin.toml
 
 signoff:
 	@test "$(sort $(CONFIGS))" = "$(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))" || \
