@@ -13,7 +13,7 @@ import sys
 
 from .ngspice import ROOT
 
-CONFIGS = ["pi_core", "drv_core", "pudrin"]
+CONFIGS = ["pi_core", "drv_core", "dac7", "bias", "vmid", "pudrin"]
 # a run may take 10 minutes in CI; the sign-off tool times a bench out at 15
 LIMIT_MINUTES = 10
 START_FILES = ("cells.spice", "command.log.cmd")
