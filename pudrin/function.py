@@ -65,10 +65,12 @@ HISTORY = 0.2e-9
 # their steps carry, trapezoidal steps of 14 points a period read the settled element within 0.1
 # degree of steps of 100 points a period, so the tolerances are loosened to cut the time points
 # of a window by four. XSPICE holds trtol at 1 in these decks in any case. At slow_cold the steps
-# stalled in a quiet gap after a DAC step (timestep too small at the input MIM); 1 Tohm from every
-# node to ground, which loads nothing, lets the run through and reads the settled windows within
-# 0.03 dB and 0.4 degrees of a run at reltol 1e-4.
-OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 rshunt=1e12 klu"
+# stalled in a quiet gap after a DAC step (timestep too small at the input MIM), and at fast_hot
+# the operating point of a wake run, disabled at the start, failed under KLU with the drawn vmid.
+# 1 Gohm from every node to ground, which loads nothing (1 nA at a volt), lets both through; at
+# 1 Tohm the slow_cold run read the settled windows within 0.03 dB and 0.4 degrees of a run at
+# reltol 1e-4.
+OPTIONS = "method=trap reltol=3e-4 trtol=1 abstol=1e-9 chgtol=1e-12 rshunt=1e9 klu"
 TOL_DB = 1.0
 TOL_DEG = 3.0
 GRID_PARTS = 4

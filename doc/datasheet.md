@@ -417,28 +417,52 @@ towards 26 and 30 GHz.
 
 ## 13 Layout
 
+Every leaf is drawn by a klayout.db script from the kit's PCells (`layout/`), passes the kit's
+DRC and LVS, and is signed off alone on its extracted netlist, each by its own configuration.
 The drawn core is `pi_core` (90.0 x 70.7 um), placed once for each load, and `drv_core`
-(42.6 x 7.1 um). Both are drawn by klayout.db scripts from the kit's PCells (`layout/`), pass the
-kit's DRC and LVS, and are signed off on their extracted netlists. In `pi_core` the C1 and C2
-arrays are each two rows of 9 rfnmos units mirrored about the RF strap, the two 40 um RF-return
-MIMs sit above them, the tap returns below and Cs at the edge where L1 attaches. `drv_core` is one
-row QR1, Q1, Q2, QR2, each reference beside its amplifier device. The DACs, vmid and the bias are
-not drawn, and L1 and the hybrid are lumped models.
+(42.6 x 7.1 um). In `pi_core` the C1 and C2 arrays are each two rows of 9 rfnmos units mirrored
+about the RF strap, the two 40 um RF-return MIMs sit above them, the tap returns below and Cs at
+the edge where L1 attaches. `drv_core` is one row QR1, Q1, Q2, QR2, each reference beside its
+amplifier device. `bias` (72.8 x 70.2 um) holds the beta multiplier's pair and mirror, the loop
+mirror and the VBE/R copies in common centroid and the tuning and output copies interdigitated,
+each group with a dummy at both ends. `vmid` (38.2 x 12.0 um) holds its ten replica units in two
+rows with dummies at the ends beside its rppd resistor of four strips between two dummies.
+`dac7` (511.9 x 50.0 um) is one row: the 128-unit rppd string with a dummy at each end, each
+tap's switch below it, and under every eight taps their group switch and NOR gate. L1 and the
+hybrid are lumped models.
+
+The element simulates `pi_core`, `drv_core` and `vmid` on their extractions, the last two with
+each group of parallel fingers merged into one instance, and the bias and both DACs on their
+schematics (section 14). The leaves alone give the figures below (clean-clone run of 3e587e5,
+extracted layouts).
+
+| Leaf | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| `dac7` | Largest DNL over 128 codes, one DAC alone, string fed by an ideal source at the schematic bias's current | at most 0.5 LSB | 0.041 LSB | fast_hot |
+| `vmid` | Enable to vmid within 2 mV, on both Pi loads, iv replayed from the schematic bias | at most 200 ns | 158 ns | slow_cold |
+| `bias` | Phase margin of the VBE/R loop, the driver's transistors on their schematic | at least 45 deg | 57.6 deg | fast_hot |
 
 ![pi_core](pi_core.png)
 
 ![drv_core](drv_core.png)
 
+![bias](bias.png)
+
+![vmid](vmid.png)
+
+![dac7](dac7.png)
+
 ## 14 Open items
 
-The items below stay open. `signoff/pending` lists the first three and the leaves not yet drawn.
+The items below stay open. `signoff/pending` lists the first six and the crossings on the drawn element.
 
 | Item | Figure | Where it stands |
 |---|---|---|
 | Output 1 dB compression | -4.08 dBm at tt in the trimmed state (52, 74), -2.37 dBm at slow_cold, +1.70 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
 | Peak Vce of Q2 at P1dB | 1.938 V at slow_cold in the state (44, 35), 1.887 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
 | Hold at ff_hot_low | 1.01 dB of gain spread, 0.56 deg / 10 mV of pushing | A crossing outside the sign-off corners (ff, 1.14 V, 85 C, bcs passives and HBT), from `make crossings` on commit a794de3. Both rows are met at fast_hot |
-| Drawn dac7, vmid and bias | schematic | Their locked rows (DNL, vmid wake-up, bias-loop margin) wait for their layouts |
+| The element on the drawn bias and dac7 | schematic | With the drawn bias the whole element found no operating point at slow_cold (design notes, section 8), and the drawn dac7 (879 MOS against 319) is not yet merged for the element's run times |
+| SOA of the HBTs | not built | The rated maximum input, the SOA count over all 32 trimmed states, and Q2 on npn13G2v or a cascode |
 | Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
 | Wake-up within 50 ns (stretch) | 170 ns at fast_hot | Missed. The bias core and the tap currents set 100 to 170 ns |
 | Band | 27.75 to 28.25 GHz within 3 degrees rms | A channel away from 28 GHz needs its own trimmed table |

@@ -747,3 +747,11 @@ The operating point of the bias at -40 C in the slow process lies close to the e
 ngspice's stepping finds, and the netlist's order of devices decides it. The element keeps the
 bias on its schematic for now, the drawn bias is signed off alone (`signoff/bias.toml`), and the
 item stays in `signoff/pending`.
+
+**A wake run of the function bench found no operating point at fast_hot.** In the clean-clone run
+of 3e587e5, with vmid on its merged extraction and the bias core's pg branch doubled, the first
+wake run at fast_hot (the element disabled at the start) failed its operating point, gmin and
+source stepping and the transient op all included, on Q2. The same deck converged with vmid on
+its schematic, with the bias of the run before, without KLU, and with rshunt at 1 Gohm instead of
+1 Tohm (scratch copies of the run's own deck). Fix: the function bench runs at 1 Gohm, which
+draws 1 nA at a volt from a node and keeps KLU.
