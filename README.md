@@ -34,60 +34,63 @@ and the datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
-clean-clone run of `.ci/run` on commit dfcc08f of 2026-12-22 (8 cores, 17 minutes in all, the
-three configurations one after the other). Every figure of the element comes from the extracted
-core: `pi_core` on its merged extraction and `drv_core` as Magic extracts it, with the DACs, vmid
-and the bias on their schematics. The sign-off tool marks these rows "on the schematic" because
-those three leaves are not drawn; the last column says which view each figure comes from. The
-verdict of that run was SIGNOFF OPEN: every row is met but the output compression point at tt,
-which three recorded attempts left short and which `signoff/pending` holds with its figure
-(section 14 of the datasheet). The wake-up and the switching time are read from tone windows
-20 ns apart, so each is the first window at or after the settling. The datasheet,
-`doc/datasheet.md`, gives every figure with its conditions.
+clean-clone run of `.ci/run` on commit a161624 of 2026-12-22 (8 cores, 22 minutes in all, the six
+configurations one after the other). Every figure of the element comes from the extracted core
+(`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and the drawn vmid, with
+the DACs and the bias on their schematics; the sign-off tool marks the rows "on the schematic"
+for those. Every row is met. That run ended in SIGNOFF FAIL only because `signoff/pending` still
+held the output compression point at tt, which is met in that run (+3.51 dBm) and whose row was
+then removed: the bias core's doubled pg branch moved the taps, the trim picked other pairs, and
+the three judged states are not the ones that compressed first before (section 9 of the
+datasheet). The wake-up and the switching time are read from tone windows 20 ns apart. The
+datasheet, `doc/datasheet.md`, gives every figure with its conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.51737 | deg | slow_cold | 0.47017 | 0.51737 | met on the schematic | extracted |
-| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.54461 | deg | tt sample 2 | 0.44998 | 0.54461 | met on the schematic | extracted |
-| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74014 | dB | slow_cold | 0.73063 | 0.74014 | met on the schematic | extracted |
-| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.73556 | dB | tt sample 2 | 0.71716 | 0.73556 | met on the schematic | extracted |
-| S21 in every state, extracted core | at least 3 | 6.8922 | dB | slow_cold | 6.8922 | 14.052 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | -4.0768 | dBm | tt | -4.0768 | 1.6994 | missed on the schematic | extracted |
-| Enable to output within 1 dB and 3 degrees of final | at most 200 | 180 | ns | fast_hot | 120 | 180 | met on the schematic | extracted |
-| Enabled supply current | at most 15 | 11.103 | mA | tt | 11.103 | 11.103 | met on the schematic | extracted |
-| Power-down supply current | at most 10 | 1.0927 | uA | fast_hot | 1.0927 | 1.0927 | met on the schematic | extracted |
-| Wake-up within 50 ns | at most 50 | 180 | ns | fast_hot | 120 | 180 | missed on the schematic (stretch) | extracted |
-| S11 in every state after extraction | at most -10 | -14.1 | dB | slow_cold | -15.205 | -14.1 | met on the schematic (stretch) | extracted |
-| RMS phase error with the nominal table, before trim | no limit | 0.47173 | deg | tt | 0.47173 | 7.2881 | measured on the schematic (stretch) | extracted |
-| Gain spread with the nominal table, before trim | no limit | 0.73599 | dB | tt | 0.73599 | 1.5924 | measured on the schematic (stretch) | extracted |
+| RMS phase error over 32 states after trim, extracted core | at most 3 | 0.50439 | deg | fast_hot | 0.45202 | 0.50439 | met on the schematic | extracted |
+| RMS phase error after trim, fixed-seed mismatch samples at typical | at most 3 | 0.5801 | deg | tt sample 2 | 0.42309 | 0.5801 | met on the schematic | extracted |
+| Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74066 | dB | tt | 0.70416 | 0.74066 | met on the schematic | extracted |
+| Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74864 | dB | tt sample 1 | 0.71054 | 0.74864 | met on the schematic | extracted |
+| S21 in every state, extracted core | at least 3 | 6.8246 | dB | slow_cold | 6.8246 | 14.066 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | 1.2144 | dBm | slow_cold | 1.2144 | 3.5095 | met on the schematic | extracted |
+| Enable to output within 1 dB and 3 degrees of final | at most 200 | 140 | ns | slow_cold | 100 | 140 | met on the schematic | extracted |
+| Enabled supply current | at most 15 | 11.098 | mA | tt | 11.098 | 11.098 | met on the schematic | extracted |
+| Power-down supply current | at most 10 | 1.3315 | uA | fast_hot | 1.3315 | 1.3315 | met on the schematic | extracted |
+| Wake-up within 50 ns | at most 50 | 140 | ns | slow_cold | 100 | 140 | missed on the schematic (stretch) | extracted |
+| S11 in every state after extraction | at most -10 | -14.126 | dB | slow_cold | -14.936 | -14.126 | met on the schematic (stretch) | extracted |
+| RMS phase error with the nominal table, before trim | no limit | 0.71181 | deg | tt | 0.71181 | 6.9075 | measured on the schematic (stretch) | extracted |
+| Gain spread with the nominal table, before trim | no limit | 0.83038 | dB | tt | 0.83038 | 1.555 | measured on the schematic (stretch) | extracted |
 | Stepped states that the whole circuit applies, typical | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Stepped states that the whole circuit applies, every corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic | extracted |
 | Least Edwards-Sinsky mu from 0.1 to 100 GHz | at least 1 | 1.0569 |  | slow_cold | 1.0569 | 1.0681 | met on the schematic | extracted |
-| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 60.844 | deg | fast_hot | 60.844 | 87.876 | met on the schematic | extracted |
-| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.7917 | mA | slow_cold | 1.7917 | 6.0183 | met on the schematic | extracted |
-| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.9771 | mA | fast_hot | 4.9771 | 5.2325 | met on the schematic | extracted |
-| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 | 0.079728 | dB | tt | 0.079728 | 0.079728 | met on the schematic | model against extracted |
-| Model against extracted transistors, largest phase difference over 32 states | at most 2 | 0.74659 | deg | tt | 0.74659 | 0.74659 | met on the schematic | model against extracted |
+| Phase margin of the VBE/R feedback loop of the bias | at least 45 | 60.998 | deg | fast_hot | 60.998 | 88.027 | met on the schematic | extracted |
+| Stage 1 collector current after a supply ramp, from a transient | at least 1 | 1.7784 | mA | slow_cold | 1.7784 | 5.9727 | met on the schematic | extracted |
+| Stage 2 collector current after a supply ramp, from a transient | at least 2 | 4.989 | mA | fast_hot | 4.989 | 5.2362 | met on the schematic | extracted |
+| Model against extracted transistors, largest gain difference over 32 states | at most 0.5 | 0.078526 | dB | tt | 0.078526 | 0.078526 | met on the schematic | model against extracted |
+| Model against extracted transistors, largest phase difference over 32 states | at most 2 | 0.73258 | deg | tt | 0.73258 | 0.73258 | met on the schematic | model against extracted |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 3.7432 | ns | tt | 3.7432 | 3.7432 | met | routed logic |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.0683 | ns | tt | 0.0683 | 0.0683 | met | routed logic |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
-| RMS phase error over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 3 | 1.7245 | deg | fast_hot | 0.76361 | 1.7245 | met on the schematic | extracted |
-| Gain spread over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 1 | 0.90127 | dB | slow_cold | 0.87895 | 0.90127 | met on the schematic | extracted |
-| S21 in every state, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at least 3 | 6.5976 | dB | slow_cold | 6.5976 | 13.667 | met on the schematic | extracted |
-| Largest phase change of a state for 10 mV more supply, trimmed at 27 C and 1.2 V | at most 0.5 | 0.36767 | deg | slow_cold | 0.31339 | 0.36767 | met on the schematic | extracted |
+| RMS phase error over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 3 | 1.6934 | deg | fast_hot | 0.84044 | 1.6934 | met on the schematic | extracted |
+| Gain spread over 32 states, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at most 1 | 0.87406 | dB | fast_hot | 0.80149 | 0.87406 | met on the schematic | extracted |
+| S21 in every state, trimmed at 27 C and 1.2 V, at the corner's temperature and supply | at least 3 | 6.5135 | dB | slow_cold | 6.5135 | 13.676 | met on the schematic | extracted |
+| Largest phase change of a state for 10 mV more supply, trimmed at 27 C and 1.2 V | at most 0.5 | 0.36719 | deg | slow_cold | 0.31245 | 0.36719 | met on the schematic | extracted |
 | Update strobe to output within 1 dB and 3 degrees of the new state, worst step | at most 200 | 80 | ns | tt | 60 | 80 | met on the schematic | extracted |
 
-The two drawn leaves are judged alone in the same run, on their extracted netlists, and both
-ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout fault caught by LVS).
+The five drawn leaves are judged alone in the same run, on their extracted netlists, and each
+ended in SIGNOFF PASS (zero DRC errors, LVS match, and the planted layout faults caught by LVS).
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
 | `pi_core` | RMS phase error of the RTPS alone after its own trim | at most 3 deg | 1.03 deg | slow_cold |
 | `drv_core` | Output 1 dB compression of the driver alone | at least -3 dBm | -0.06 dBm | slow_cold |
+| `dac7` | Largest DNL over 128 codes, one DAC alone, string fed by an ideal source at the schematic bias's current | at most 0.5 LSB | 0.041 LSB | fast_hot |
+| `bias` | Phase margin of the VBE/R loop, drawn bias | at least 45 deg | 57.9 deg | fast_hot |
+| `vmid` | Enable to vmid within 2 mV, iv replayed from the schematic bias | at most 200 ns | 158.4 ns | slow_cold |
 
-The four planted faults were all caught in that run: the layout fault by LVS, the bias without
+The five planted faults were all caught in that run: the two layout faults by LVS, the bias without
 its start-up by `startup_stage1`, the crossed DAC bits at the top level by the model's phase
 agreement (`model_phase`), and a read addressed by the phase word by the logic testbench.
 

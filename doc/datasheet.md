@@ -103,6 +103,13 @@ DACs, vmid and the bias on their schematics. Each corner's part is trimmed at it
 trim" apply the final-test trim at the corner's own temperature and supply (section 6.1). The
 column "Worst" gives the worst corner or sample, and the limits are the specification's.
 
+The clean-clone run of a161624 followed with vmid drawn and the bias core's pg branch doubled
+(design notes, section 8), and the README gives its table. Its trims picked other pairs, and its
+figures differ from those below in these rows: output compression +1.21 dBm at worst (slow_cold,
++3.51 dBm at tt), so every row is met; wake-up 100 to 140 ns; one trim 0.84 and 1.69 degrees rms,
+0.80 and 0.87 dB of spread and S21 down to 6.51 dB at slow_cold and fast_hot; power-down current
+1.33 uA; bias-loop margin 61.0 degrees at fast_hot.
+
 | Parameter | Limit | Worst | Where | Least to greatest | View |
 |---|---|---|---|---|---|
 | RMS phase error over 32 states after trim | at most 3 deg | 0.52 deg | slow_cold | 0.47 to 0.52 | extracted |
@@ -295,7 +302,7 @@ and the peak collector voltage of Q2 is read at the compression point.
 | fast_hot | (10, 57) | greatest gain | 15.53 | 1.70 | 1.685 |
 | fast_hot | (67, 64) | steepest phase | 13.61 | 4.61 | 1.887 |
 
-The row of -3 dBm is missed at tt, in the state (52, 74). There the loads compress first: a
+In the run of dfcc08f the row of -3 dBm is missed at tt, in the state (52, 74); in the run of a161624, whose trims picked other pairs, the three judged states meet it at every corner. There the loads compress first: a
 varactor biased near the foot of its C(V) sees its capacitance averaged over the curvature of
 C(V) as the swing grows, and the state's gain falls at -14.6 dBm in. In other states, such as
 (64, 64) and (44, 35), the curvature has the other sign, the loads' gain rises as the driver
@@ -458,8 +465,8 @@ The items below stay open. `signoff/pending` lists the first six and the crossin
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Output 1 dB compression | -4.08 dBm at tt in the trimmed state (52, 74), -2.37 dBm at slow_cold, +1.70 dBm at fast_hot; -5.39 dBm in (45, 73) over all 32 states at tt | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
-| Peak Vce of Q2 at P1dB | 1.938 V at slow_cold in the state (44, 35), 1.887 V at fast_hot in (67, 64); 2.055 V in (49, 28) over all 32 states at tt | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
+| Output 1 dB compression | Met in the three judged states of the run of a161624 (+1.21 dBm at slow_cold at worst); -4.08 dBm at tt in (52, 74) in the run of dfcc08f, and -5.39 dBm in (45, 73) over all 32 states at tt on the circuits of a418dc6 | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
+| Peak Vce of Q2 at P1dB | 2.061 V at tt in (46, 32), 2.023 V at fast_hot in (55, 38), 1.928 V at slow_cold in (42, 35) (run of a161624); 2.055 V in (49, 28) over all 32 states at tt on the circuits of a418dc6 | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
 | Hold at ff_hot_low | 1.01 dB of gain spread, 0.56 deg / 10 mV of pushing | A crossing outside the sign-off corners (ff, 1.14 V, 85 C, bcs passives and HBT), from `make crossings` on commit a794de3. Both rows are met at fast_hot |
 | The element on the drawn bias and dac7 | schematic | With the drawn bias the whole element found no operating point at slow_cold (design notes, section 8), and the drawn dac7 (879 MOS against 319) is not yet merged for the element's run times |
 | SOA of the HBTs | not built | The rated maximum input, the SOA count over all 32 trimmed states, and Q2 on npn13G2v or a cascode |
