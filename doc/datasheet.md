@@ -447,7 +447,7 @@ extracted layouts).
 |---|---|---|---|---|
 | `dac7` | Largest DNL over 128 codes, one DAC alone, string fed by an ideal source at the schematic bias's current | at most 0.5 LSB | 0.041 LSB | fast_hot |
 | `vmid` | Enable to vmid within 2 mV, on both Pi loads, iv replayed from the schematic bias | at most 200 ns | 158 ns | slow_cold |
-| `bias` | Phase margin of the VBE/R loop, the driver's transistors on their schematic | at least 45 deg | 57.6 deg | fast_hot |
+| `bias` | Phase margin of the VBE/R loop, the driver's transistors on their schematic | at least 45 deg | 57.9 deg | fast_hot |
 
 ![pi_core](pi_core.png)
 
@@ -471,7 +471,7 @@ The items below stay open. `signoff/pending` lists the first six and the crossin
 | The element on the drawn bias and dac7 | schematic | With the drawn bias the whole element found no operating point at slow_cold (design notes, section 8), and the drawn dac7 (879 MOS against 319) is not yet merged for the element's run times |
 | SOA of the HBTs | not built | The rated maximum input, the SOA count over all 32 trimmed states, and Q2 on npn13G2v or a cascode |
 | Emitter and ground bar of drv_core | not extracted | One Metal2 strip with vss at one end. Its resistance and inductance are in no figure |
-| Wake-up within 50 ns (stretch) | 170 ns at fast_hot | Missed. The bias core and the tap currents set 100 to 170 ns |
+| Wake-up within 50 ns (stretch) | 140 ns at slow_cold (run of a161624) | Missed. The bias core and the tap currents set 100 to 140 ns |
 | Band | 27.75 to 28.25 GHz within 3 degrees rms | A channel away from 28 GHz needs its own trimmed table |
 | Wire resistance | not extracted | The extraction holds capacitance only, so the vmid mesh and the RF straps add series resistance that no figure holds |
 | Final-test trim | not simulated | The sequence of section 6 was not simulated as a whole |
