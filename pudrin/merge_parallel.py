@@ -20,24 +20,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from .merge_fingers import MergeError, fmt, number
+
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 AREAS = ("as", "ad", "ps", "pd")
-
-
-class MergeError(ValueError):
-    pass
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not found:
-        raise MergeError(f"not a number: {text!r}")
-    return float(found[1]) * SUFFIX[found[2]]
-
-
-def fmt(value, unit):
-    return f"{value / SUFFIX[unit]:.6g}{unit}"
 
 
 def finger(line):
