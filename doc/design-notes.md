@@ -755,3 +755,23 @@ source stepping and the transient op all included, on Q2. The same deck converge
 its schematic, with the bias of the run before, without KLU, and with rshunt at 1 Gohm instead of
 1 Tohm (scratch copies of the run's own deck). Fix: the function bench runs at 1 Gohm, which
 draws 1 nA at a volt from a node and keeps KLU.
+
+**dac7 failed NBL.a at the ends of its gate row.** The well ties at each end of the row failed the
+minimum buried-layer width (4 errors): the deck grows a buried layer 1 um inside every wide well,
+and near the well's ends a tie's own buried layer met it in a sliver. Fix: the ties stay at least
+2 um clear of the row's ends.
+
+**The DNL bench was far too slow as a plain DC sweep.** On the extracted dac7 at tt a 128-code
+sweep with the bias in the circuit took 14.5 CPU minutes: plain Newton failed on 112 of 128 code
+changes, so each point fell back to gmin stepping, and the default solver factored the matrix of
+about 3,900 equations in 126 s against 4.6 s for KLU on 8 codes. Fix: KLU, a Gray-code sweep
+(3,489 against 5,582 iterations on 16 codes), and the bias in a run of its own at code 0 whose
+string current an ideal source then carries; a corner takes about 1.5 CPU minutes.
+
+**The DNL sweep found KLU singular at slow_cold.** Gmin and source stepping and the transient
+operating point failed with "singular matrix" on the models' noise nodes. Fix: rshunt of 1e12,
+which draws under 1 pA from a tap.
+
+**A transient DNL reading did not settle.** Stepping the codes every 40 ns took 8.4 CPU minutes,
+and the output still moved 657 uV between 60 % and 98 % of each step (0.014 LSB of DNL against
+0.0008 at the operating point). Fix: the bench reads each code's operating point.
