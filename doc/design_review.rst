@@ -254,3 +254,9 @@ first, is 1.1 dB short of its row; it stays open in ``signoff/pending``.
      - Open: each reference's emitter joined at its amplifier's, the bar strapped to the top
        metals, and the remaining ladder run in the driver bench.
      - Open (``drv_core_ground_bar`` in ``signoff/pending``)
+   * - T5
+     - The documents called every row met. Trimmed states with C2 near 70 to 75 miss
+       compression at tt and slow_cold, and the rms phase error's mean removal was unstated.
+     - minor
+     - Both stated in the README and datasheet.
+     - Open (``op1db_all_states`` in ``signoff/pending``)

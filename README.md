@@ -36,14 +36,17 @@ and the datasheet is `doc/datasheet.md`.
 The table below is the specification table that `signoff run signoff/pudrin.toml` wrote in the
 clean-clone run of `.ci/run` on commit a161624 of 2026-12-22 (8 cores, 22 minutes in all, the six
 configurations one after the other). Every figure of the element comes from the extracted core
-(`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and the drawn vmid, with
-the DACs and the bias on their schematics; the sign-off tool marks the rows "on the schematic"
-for those. Every row is met. That run ended in SIGNOFF FAIL only because `signoff/pending` still
-held the output compression point at tt, which is met in that run (+3.51 dBm) and whose row was
-then removed: the bias core's doubled pg branch moved the taps, the trim picked other pairs, and
-the three judged states are not the ones that compressed first before (section 9 of the
-datasheet). The wake-up and the switching time are read from tone windows 20 ns apart. The
-datasheet, `doc/datasheet.md`, gives every figure with its conditions.
+(`pi_core` on its merged extraction, `drv_core` as Magic extracts it) and the drawn vmid, with the
+DACs and the bias on their schematics. The sign-off tool marks the rows "on the schematic" for
+those. The status of the compression row is the project's, since the tool judges only the three
+states of the `p1db` bench. Every binding row is met but the output compression point. The three
+judged states meet it, but it is missed at tt and at slow_cold in trimmed states whose C2 code lies
+near 70 to 75 (`signoff/pending`, and section 9 of the datasheet). That run ended in SIGNOFF FAIL
+only because `signoff/pending` still held a row for the compression check at tt, under which
+nothing failed, and that row was then removed. The rms phase error is taken over the 32 states with
+their mean error removed (section 5 of the datasheet). The wake-up and the switching time are read
+from tone windows 20 ns apart. The datasheet, `doc/datasheet.md`, gives every figure with its
+conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -52,7 +55,7 @@ datasheet, `doc/datasheet.md`, gives every figure with its conditions.
 | Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74066 | dB | tt | 0.70416 | 0.74066 | met on the schematic | extracted |
 | Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74864 | dB | tt sample 1 | 0.71054 | 0.74864 | met on the schematic | extracted |
 | S21 in every state, extracted core | at least 3 | 6.8246 | dB | slow_cold | 6.8246 | 14.066 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | 1.2144 | dBm | slow_cold | 1.2144 | 3.5095 | met on the schematic | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | 1.2144 | dBm | slow_cold | 1.2144 | 3.5095 | met in the three judged states, missed over the 32 trimmed states | extracted |
 | Enable to output within 1 dB and 3 degrees of final | at most 200 | 140 | ns | slow_cold | 100 | 140 | met on the schematic | extracted |
 | Enabled supply current | at most 15 | 11.098 | mA | tt | 11.098 | 11.098 | met on the schematic | extracted |
 | Power-down supply current | at most 10 | 1.3315 | uA | fast_hot | 1.3315 | 1.3315 | met on the schematic | extracted |

@@ -106,9 +106,14 @@ column "Worst" gives the worst corner or sample, and the limits are the specific
 The clean-clone run of a161624 followed with vmid drawn and the bias core's pg branch doubled
 (design notes, section 8), and the README gives its table. Its trims picked other pairs, and its
 figures differ from those below in these rows: output compression +1.21 dBm at worst (slow_cold,
-+3.51 dBm at tt), so every row is met; wake-up 100 to 140 ns; one trim 0.84 and 1.69 degrees rms,
-0.80 and 0.87 dB of spread and S21 down to 6.51 dB at slow_cold and fast_hot; power-down current
-1.33 uA; bias-loop margin 61.0 degrees at fast_hot.
++3.51 dBm at tt), and the three judged states meet the row, which is missed over the 32 trimmed
+states at tt and at slow_cold (section 14); wake-up 100 to 140 ns; one trim 0.84 and 1.69 degrees
+rms, 0.80 and 0.87 dB of spread and S21 down to 6.51 dB at slow_cold and fast_hot; power-down
+current 1.33 uA; bias-loop margin 61.0 degrees at fast_hot.
+
+The rms phase error is taken over the 32 states with their mean error removed. The error of state
+k is its phase lag from state 0 less k x 11.25 degrees, wrapped to within 180 degrees. The table
+below gives the figures of the run of dfcc08f.
 
 | Parameter | Limit | Worst | Where | Least to greatest | View |
 |---|---|---|---|---|---|
@@ -211,7 +216,8 @@ gain spread and 0.56 degrees per 10 mV of pushing (section 14).
 
 The trimmed states at 28 GHz at each corner are plotted below and listed in the table that
 follows, from the element bench of the clean-clone run of dfcc08f (extracted core). The lag is the
-phase of state 0 less that of the state, and each corner takes its own pairs.
+phase of state 0 less that of the state, and each corner takes its own pairs. The rms phase
+error of section 5 is taken from these lags with their mean error removed.
 
 ![States at 28 GHz](states_28ghz.png)
 
@@ -302,18 +308,21 @@ and the peak collector voltage of Q2 is read at the compression point.
 | fast_hot | (10, 57) | greatest gain | 15.53 | 1.70 | 1.685 |
 | fast_hot | (67, 64) | steepest phase | 13.61 | 4.61 | 1.887 |
 
-In the run of dfcc08f the row of -3 dBm is missed at tt, in the state (52, 74); in the run of a161624, whose trims picked other pairs, the three judged states meet it at every corner. There the loads compress first: a
-varactor biased near the foot of its C(V) sees its capacitance averaged over the curvature of
-C(V) as the swing grows, and the state's gain falls at -14.6 dBm in. In other states, such as
-(64, 64) and (44, 35), the curvature has the other sign, the loads' gain rises as the driver
-compresses, and 1 dB of compression comes only at +4 to +5.5 dBm out, where Q2 peaks at up to
-1.938 V. The bench judges three states, and the others can lie further into compression. A
-scratch run of the same sweep over all 32 trimmed states at tt (design notes, section 7) read the
-least OP1dB at -5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V
-in (49, 28). The bench holds each level for 0.4
-ns, and the HBT's self-heating settles in about 5 ns, so it reads the compression point of the
-driver up to about 1 dB low. The model's compression point is the driver's alone (1.83 dBm at tt,
-against 1.76 dBm for the driver alone, model bench of the same run).
+In the run of dfcc08f the row of -3 dBm is missed at tt, in the state (52, 74). In the run of
+a161624, whose trims picked other pairs, the three judged states meet it at every corner. The row
+is missed at tt and at slow_cold in trimmed states whose C2 code lies near 70 to 75. In those
+states the loads compress first. A varactor biased near the foot of its C(V) sees its capacitance
+averaged over the curvature of C(V) as the swing grows, and the gain of (52, 74) falls by 1 dB at
+-14.6 dBm in. In other states, such as (64, 64) and (44, 35), the curvature has the other sign, the
+loads' gain rises as the driver compresses, and 1 dB of compression comes only at +4 to +5.5 dBm
+out, where Q2 peaks at up to 1.938 V. The bench judges three states a corner, and the states that
+compress first need not be among them. The last run of the same sweep over all 32 trimmed states at
+tt, a scratch run on the circuits of a418dc6 (design notes, section 7), read the least OP1dB at
+-5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V in (49, 28). The
+bench holds each level for 0.4 ns, and the HBT's self-heating settles in about 5 ns, so it reads
+the compression point of the driver up to about 1 dB low. The model's compression point is the
+driver's alone (1.83 dBm at tt, against 1.76 dBm for the driver alone, model bench of the same
+run).
 
 ![Compression](compression.png)
 
@@ -405,9 +414,9 @@ pre_osdi pudrin.osdi
 ```
 
 The model leaves out the driver's reverse transmission (S12 is -38 dB on transistors), the
-compression of stage 1 and the loads' own expansion under a large tone (so its compression point
-is the driver's, not the element's, see section 9), noise, the supply and enable pins, and the
-settling after enable. Its agreement with the transistors is given below.
+compression of stage 1 and the loads' own compression and expansion under a large tone (so its
+compression point is the driver's, not the element's, see section 9), noise, the supply and enable
+pins, and the settling after enable. Its agreement with the transistors is given below.
 
 | Corner | 26 GHz (dB, deg) | 27 GHz | 28 GHz | 29 GHz | 30 GHz | Run |
 |---|---|---|---|---|---|---|
@@ -461,11 +470,12 @@ extracted layouts).
 
 ## 14 Open items
 
-The items below stay open. `signoff/pending` lists the first six and the crossings on the drawn element.
+The items below stay open. `signoff/pending` lists the first six, the wire resistance and the
+crossings on the drawn element.
 
 | Item | Figure | Where it stands |
 |---|---|---|
-| Output 1 dB compression | Met in the three judged states of the run of a161624 (+1.21 dBm at slow_cold at worst); -4.08 dBm at tt in (52, 74) in the run of dfcc08f, and -5.39 dBm in (45, 73) over all 32 states at tt on the circuits of a418dc6 | Missed at tt. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
+| Output 1 dB compression | Met in the three judged states of the run of a161624 (+1.21 dBm at slow_cold at worst); -4.08 dBm at tt in (52, 74) in the run of dfcc08f, and -5.39 dBm in (45, 73) over all 32 states at tt on the circuits of a418dc6 | Missed at tt and at slow_cold. The loads compress first in states whose varactors sit near the foot of their C(V). Three attempts on the driver's bias (design notes, section 7) took slow_cold from -4.07 to -2.46 dBm, and no trim rule can leave such states out. The loads must change |
 | Peak Vce of Q2 at P1dB | 2.061 V at tt in (46, 32), 2.023 V at fast_hot in (55, 38), 1.928 V at slow_cold in (42, 35) (run of a161624); 2.055 V in (49, 28) over all 32 states at tt on the circuits of a418dc6 | The load line is chosen for 1.8 V at fast_hot. In the states whose loads expand, the swing is set by the loads, and no load line of the driver moves it (three load lines recorded in the design notes) |
 | Hold at ff_hot_low | 1.01 dB of gain spread, 0.56 deg / 10 mV of pushing | A crossing outside the sign-off corners (ff, 1.14 V, 85 C, bcs passives and HBT), from `make crossings` on commit a794de3. Both rows are met at fast_hot |
 | The element on the drawn bias and dac7 | schematic | With the drawn bias the whole element found no operating point at slow_cold (design notes, section 8), and the drawn dac7 (879 MOS against 319) is not yet merged for the element's run times |
