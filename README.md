@@ -55,7 +55,7 @@ conditions.
 | Gain spread over 32 states after trim, half of peak to peak | at most 1 | 0.74066 | dB | tt | 0.70416 | 0.74066 | met on the schematic | extracted |
 | Gain spread after trim, fixed-seed mismatch samples at typical | at most 1 | 0.74864 | dB | tt sample 1 | 0.71054 | 0.74864 | met on the schematic | extracted |
 | S21 in every state, extracted core | at least 3 | 6.8246 | dB | slow_cold | 6.8246 | 14.066 | met on the schematic | extracted |
-| Output 1 dB compression, transient tone on transistors | at least -3 | 1.2144 | dBm | slow_cold | 1.2144 | 3.5095 | met in the three judged states, missed over the 32 trimmed states | extracted |
+| Output 1 dB compression, transient tone on transistors | at least -3 | 1.2144 | dBm | slow_cold | 1.2144 | 3.5095 | met on the schematic in the three judged states, missed over the 32 trimmed states | extracted |
 | Enable to output within 1 dB and 3 degrees of final | at most 200 | 140 | ns | slow_cold | 100 | 140 | met on the schematic | extracted |
 | Enabled supply current | at most 15 | 11.098 | mA | tt | 11.098 | 11.098 | met on the schematic | extracted |
 | Power-down supply current | at most 10 | 1.3315 | uA | fast_hot | 1.3315 | 1.3315 | met on the schematic | extracted |

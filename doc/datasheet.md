@@ -317,12 +317,12 @@ averaged over the curvature of C(V) as the swing grows, and the gain of (52, 74)
 loads' gain rises as the driver compresses, and 1 dB of compression comes only at +4 to +5.5 dBm
 out, where Q2 peaks at up to 1.938 V. The bench judges three states a corner, and the states that
 compress first need not be among them. The last run of the same sweep over all 32 trimmed states at
-tt, a scratch run on the circuits of a418dc6 (design notes, section 7), read the least OP1dB at
--5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V in (49, 28). The
-bench holds each level for 0.4 ns, and the HBT's self-heating settles in about 5 ns, so it reads
-the compression point of the driver up to about 1 dB low. The model's compression point is the
-driver's alone (1.83 dBm at tt, against 1.76 dBm for the driver alone, model bench of the same
-run).
+tt, a scratch run on the extracted core and circuits of a418dc6 (design notes, section 7), read the
+least OP1dB at -5.39 dBm in (45, 73), five states below -3 dBm, and Q2 peaking at up to 2.055 V in
+(49, 28). The bench holds each level for 0.4 ns, and the HBT's self-heating settles in about 5 ns,
+so it reads the compression point of the driver up to about 1 dB low. The model's compression point
+is the driver's alone (1.83 dBm at tt, against 1.76 dBm for the driver alone, model bench of the
+same run).
 
 ![Compression](compression.png)
 

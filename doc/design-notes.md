@@ -657,14 +657,15 @@ expand Q2 peaks higher than in the judged ones, at up to 2.055 V in (49, 28), 2.
 (46, 21) and 2.011 V in (52, 29), where the judged states at tt peak at 1.770 V.
 
 **The documents called the compression row met.** In the clean-clone run of a161624 the three
-states that `p1db` judges met the row at every corner, and the README and the datasheet then
-said that every row was met. Cause: the bench picks its states by gain and by phase slope, not
-by the loads' curvature, and the scan over all 32 trimmed states had last run on the circuits of
+states that `p1db` judges met the row at every corner, and the README and the datasheet then said
+that every row was met. Cause: the bench picks its states by gain and by phase slope, not by the
+loads' curvature, and the scan over all 32 trimmed states had last run on the circuits of
 a418dc6, before the bias core's pg branch was doubled. A scan of all 32 states of the final-test
-table on the present circuits, made outside the project's benches and not kept, missed the row
-at tt and at slow_cold in states whose C2 code lies near 70 to 75. Fix: the README, the
-datasheet and `op1db_all_states` in `signoff/pending` state the row as missed over the 32
-trimmed states. The cure is still in the loads, as above.
+table on the present circuits, made outside the project's benches and not kept, missed the row at
+tt and at slow_cold, and at ss, 85 C, 1.14 V with wcs passives and HBT, in states whose C2 code
+lies near 70 to 75. Its figures are not quoted, since no bench of the project made them. Fix: the
+README, the datasheet and `op1db_all_states` in `signoff/pending` state the row as missed over
+the 32 trimmed states. The cure is still in the loads, as above.
 
 **The rms phase error's definition was not stated.** Every bench takes the rms of the 32 state
 errors less their mean (`phase_errors` in `pudrin/measure.py`), while the datasheet's state table
